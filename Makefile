@@ -1,0 +1,61 @@
+# uluquad build, benches and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/uluquad.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+FREQ ?= 20e6
+CORNER ?= tt
+TEMP ?=
+
+.PHONY: all netlist rtl build lock wake psr mc stab start stage gm pfd zcd los test signoff pending clean check-args
+
+all: build
+
+build: netlist rtl
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.ends' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# SEQUENCER
+rtl: build/rtl/uq_seq.vvp
+
+build/rtl/uq_seq.vvp: rtl/uq_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# BENCHES
+# One bench at one corner, e.g. make lock FREQ=20e6 CORNER=ss TEMP=-40.
+check-args:
+	@$(PYTHON) -m uluquad.args --freq '$(FREQ)' --corner '$(CORNER)' --temp '$(TEMP)'
+
+AT = --at freq=$(FREQ) $(if $(strip $(TEMP)),--at temp=$(TEMP))
+
+lock wake psr stab start: build check-args
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --schematic
+
+mc: build check-args
+	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT) --schematic
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+uluquad core locked at one mismatch sample
+
+.include $ROOT/spice/uq_gates.sp
+.include $ROOT/spice/uq_section.sp
+.include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_core.sp
+
+.param f_if = {freq}
+.csparam f_if = {f_if}
+.param r_hold = 1
+.param v_start = 0.8
+.param t_stop = {1.5u + 8/f_if}
+
+* SUPPLIES
+VDDA vdda 0 pwl(0 {vdd} 1 {vdd})
+VDDD vddd 0 pwl(0 {vddd} 1 {vddd})
+
+* SEQUENCER OUTPUTS AT THEIR LOCKED VALUES
+* PFD_ARM rises after 50 ns so that the release flop sees it from reset.
+VPD pd_n 0 dc {vddd}
+VPRESET preset 0 dc 0
+VARM arm_src 0 pwl(0 0 50n 0 50.1n {vddd})
+RARM arm_src arm 100
+
+* VCTRL HOLD FOR THE LOCK-POINT SEARCH
+* r_hold is 1 ohm for the search and 1 Tohm in the transient, which starts at v_start.
+VCTL vctl_src 0 dc 0.8
+RCTL vctl_src vctrl {r_hold}
+.ic v(vctrl)={v_start}
+
+* IF SOURCE FROM 1 KOHM
+VIF if_src 0 sin(0.9 0.05 {f_if}) ac 1
+RIF if_src if_in 1k
+
+* MIXER LOADS
+CT1 tap1 0 100f
+CT2 tap2 0 100f
+CT3 tap3 0 100f
+CT4 tap4 0 100f
+
+XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err vctrl vdda 0 vddd 0 uq_core
+
+.options klu
+.tran {1/(f_if*200)} {t_stop} 0 {1/(f_if*200)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl) v(lock_err) v(ref_clk)
+
+* LOCK POINT OF THIS SAMPLE
+set f_hz = "$&f_if"
+set vlock = -1
+set vlow = 0
+set lag_low = 0
+foreach vc 0.42 0.45 0.48 0.51 0.54 0.57 0.60 0.63 0.66 0.69 0.72 0.75 0.78 0.81 0.84 0.87 0.90 0.93 0.96 0.99 1.02 1.05 1.08 1.11 1.14 1.17 1.20 1.23
+  alter vctl dc = $vc
+  op
+  ac lin 1 $f_hz $f_hz
+  let p = vector(5)
+  let p[0] = 180/pi*ph(v(xcore.t0))
+  let p[1] = 180/pi*ph(v(tap3))
+  let p[2] = 180/pi*ph(v(tap2))
+  let p[3] = 180/pi*ph(v(tap1))
+  let p[4] = 180/pi*ph(v(tap4))
+  let lag = 0
+  let k = 0
+  while k lt 4
+    let stage = p[k] - p[k+1] - 180
+    while stage lt 0
+      let stage = stage + 360
+    end
+    while stage ge 360
+      let stage = stage - 360
+    end
+    let lag = lag + stage
+    let k = k + 1
+  end
+  if $vlock lt 0
+    if lag le 360
+      if $lag_low gt 360
+        let cross = $vlow + ($vc - $vlow)*($lag_low - 360)/($lag_low - lag)
+        set vlock = "$&cross"
+      end
+    end
+  end
+  set vlow = $vc
+  set lag_low = "$&lag"
+  destroy all
+end
+if $vlock lt 0
+  echo "mc: no lock point between 0.42 and 1.23 V"
+  quit 1
+end
+echo "vctrl_lock = $vlock"
+
+* CLOSED LOOP FROM THE LOCK POINT
+alterparam r_hold = 1e12
+alterparam v_start = $vlock
+reset
+run
+wrdata mc.txt v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl) v(lock_err) v(ref_clk)
+.endc
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -70 80 70 {}
+L 4 -100 -50 -80 -50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=IN dir=in}
+T {IN} -75 -56 0 0 0.2 0.2 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=OUT dir=out}
+T {OUT} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=VCTRL dir=in}
+T {VCTRL} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=NB dir=in}
+T {NB} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VDDA dir=inout}
+T {VDDA} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSSA dir=inout}
+T {VSSA} -75 44 0 0 0.2 0.2 {}
+T {@symname} -60 -100 0 0 0.3 0.3 {}
+T {@name} -60 75 0 0 0.2 0.2 {}

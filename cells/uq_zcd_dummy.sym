@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -50 80 50 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=IN dir=in}
+T {IN} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=PD dir=in}
+T {PD} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDDA dir=inout}
+T {VDDA} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSSA dir=inout}
+T {VSSA} -75 24 0 0 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.3 0.3 {}
+T {@name} -60 55 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each entry is a version that did not work, what caused it and what was changed.
+
+Signal path
+-----------
+
+- **Section pair too small.** With a W=2 pair and 50 buffer tail units the buffers ran out of headroom at tt, 30 MHz. Stage gain fell to between -1.7 and -2.7 dB and the chain drew 4.7 mA. The pairs were widened to run in moderate inversion.
+- **Standard-Vt PMOS mirror.** At ss, -40 C its Vsg reached 1.22 V and pushed the input pairs into triode, so odd and even stages alternated between -0.3 and -1.8 dB. The mirrors are low-Vt.
+- **Equal floors in the tunable and load OTAs.** The gm ratio collapsed at 12 MHz, where the floor carries most of the current, and the stage gain spread by 0.36 dB. The floors now scale 5 to 4 like the tails.
+- **Floor of Iref/4 per OTA.** With VCTRL at 0 V the chain lag reached 708 degrees at ss, 30 MHz, too close to the second lock point at two turns. The floor was doubled.
+- **Tunable OTA 20% stronger than the load.** The stage gain sat near -0.3 dB. A 5 to 4 ratio (uq_ota_tune) centres it.
+- **Repeated tail units.** The tails were first drawn as up to 36 separate TAIL UNIT instances, which made a whole-circuit lock take ten CPU-minutes. Parallel units are now fingers of one device and series floor stacks one long device, with the same total width and length.
+
+Reference and pump
+------------------
+
+- **Start-up held the core at 0.6 V.** The kick transistor tied PB to NB. It now pulls the core mirror gate to VSSA.
+- **Bad model bin at ss.** A W=0.42 L=20 start-up pull-up stopped the simulator. It is two W=0.42 L=8 devices in series.
+- **VCM rejection of 16 to 26 dB.** The first core had the K=4 side near triode because the PB unit needs about 1.4 V. The core was rebuilt with a cascoded low-Vt mirror and a separate PB output, and VCM got a lower cascode gate and an 800 kohm, 2 pF output filter.
+- **Slow VCM after power-down.** A weak kick took over 1 us and a strong one overshot by 100 mV. The filter is now bypassed by a low-Vt switch for about 1 us after PD falls, and the VCM branch current was doubled.
+- **Power-down leakage.** Short-channel PMOS logic in the bias leaked 81 nA each at ff, 85 C, and low-Vt pump mirrors 93 nA each with the gate at VDDA. The logic uses L=0.5 and the pump standard-Vt PMOS.
+- **Pump switches too small.** W=0.5 and 1 um switches starved the 120 uA up current at VCTRL 1.1 V (37% mismatch at ss). They are 1 and 2 um.
+- **VPRE 5 to 8 mV low.** The replica TAIL UNIT sat at a Vds of 1.4 V. A diode-connected device in series brings its Vds to about its Vgs.
+- **Preset multiple of 1.2 Iref per TAIL UNIT.** VPRE came out at 0.73 V at tt against a 20 MHz lock point of 0.63 V, which put the preset point near 40 MHz. The preset current is now Iref/4 per TAIL UNIT, from a stack of four PB units.
+
+Integration
+-----------
+
+- **Sequencer never ran.** The d_cosim model named the compiled sequencer through $ROOT inside an included subcircuit file, where the path was not expanded, and Icarus started with no ports. The model is now given by each testbench.
+- **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.

@@ -1,0 +1,102 @@
+// Wake-up sequencer of the uluquad delay-locked loop.
+`timescale 1ns / 1ps
+
+module uq_seq (
+    input  logic ref_clk,   // REF through its clock buffer
+    input  logic rst_n,     // PD_N high and no loss of signal
+    input  logic lock_err,  // window flop of uq_pfd
+    output logic preset,
+    output logic pfd_arm,
+    output logic ready
+);
+
+  // STATE ENCODING
+  typedef enum logic [1:0] {
+    OFF     = 2'd0,
+    PRESET  = 2'd1,
+    ACQUIRE = 2'd2,
+    LOCKED  = 2'd3
+  } state_t;
+
+  localparam int PresetCycles  = 12;
+  localparam int LockCycles    = 8;
+  localparam int UnlockCycles  = 4;
+  localparam int AcquireCycles = 256;
+
+  state_t state;
+  logic [7:0] count;
+  logic [2:0] streak;
+  logic [1:0] reset_sync;
+
+  // RESET SYNCHRONIZER
+  // Reset is asserted at once and released on the second falling REF edge,
+  // so the state register never leaves reset close to a clock edge.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  // STATE MACHINE
+  // LOCK_ERR is sampled on the falling REF edge, half a period away from
+  // the window flop, which changes just after the rising edge.
+  always_ff @(negedge ref_clk or negedge reset_sync[1]) begin
+    if (!reset_sync[1]) begin
+      state  <= OFF;
+      count  <= '0;
+      streak <= '0;
+    end else begin
+      case (state)
+        OFF: begin
+          state <= PRESET;
+          count <= '0;
+        end
+
+        PRESET: begin
+          if (count == PresetCycles - 1) begin
+            state  <= ACQUIRE;
+            count  <= '0;
+            streak <= '0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        ACQUIRE: begin
+          if (lock_err) streak <= '0;
+          else streak <= streak + 1'b1;
+
+          if (!lock_err && streak == LockCycles - 1) begin
+            state  <= LOCKED;
+            streak <= '0;
+          end else if (count == AcquireCycles - 1) begin
+            state <= PRESET;
+            count <= '0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        LOCKED: begin
+          if (!lock_err) streak <= '0;
+          else streak <= streak + 1'b1;
+
+          if (lock_err && streak == UnlockCycles - 1) begin
+            state  <= ACQUIRE;
+            count  <= '0;
+            streak <= '0;
+          end
+        end
+
+        default: state <= OFF;
+      endcase
+    end
+  end
+
+  // OUTPUTS
+  always_comb begin
+    preset  = (state == OFF) || (state == PRESET);
+    pfd_arm = (state == ACQUIRE) || (state == LOCKED);
+    ready   = (state == LOCKED);
+  end
+
+endmodule

@@ -1,0 +1,31 @@
+* uluquad macro: analog core and the co-simulated wake-up sequencer
+
+.subckt uluquad IF_IN TAP1 TAP2 TAP3 TAP4 PD_N READY VDDA VSSA VDDD VSSD
+XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD uq_core
+
+* SEQUENCER RESET
+XLOSB LOS LOS_B VDDD VSSD uq_inv
+XRSTB PD_N LOS_B RST_B VDDD VSSD uq_nand2
+XRST RST_B RST_N VDDD VSSD uq_inv
+
+* BRIDGE INPUTS
+XCLKI REF_CLK CLK_IN VDDD VSSD uq_buf2
+XRSTI RST_N RST_IN VDDD VSSD uq_buf2
+XERRI LOCK_ERR ERR_IN VDDD VSSD uq_buf2
+ADC [CLK_IN RST_IN ERR_IN] [D_CLK D_RST D_ERR] uq_adc
+
+* SEQUENCER
+* The testbench gives the model uq_seq_cosim, which names the compiled uq_seq.
+ASEQ [D_CLK D_RST D_ERR] [D_PRESET D_ARM D_READY] uq_seq_cosim
+
+* BRIDGE OUTPUTS
+ADAC [D_PRESET D_ARM D_READY] [PRESET_OUT ARM_OUT READY_OUT] uq_dac
+XPRESETO PRESET_OUT PRESET VDDD VSSD uq_buf2
+XARMO ARM_OUT PFD_ARM VDDD VSSD uq_buf2
+XREADYO READY_OUT READY VDDD VSSD uq_buf2
+
+* Bridge thresholds and swing follow {vddd}. The sequencer's logic delay is in
+* the bridges: 50 ps in, 100 ps edges out, about one gate of the routed netlist.
+.model uq_adc adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=50p fall_delay=50p)
+.model uq_dac dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+.ends

@@ -1,0 +1,50 @@
+* uluquad analog core: chain, reference, detectors, loop and input coupling
+* TAP1..TAP4 are the chain nodes in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4.
+* VCTRL is brought out so that a testbench can hold or preset it.
+
+.subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD
+
+* POWER-DOWN LEVELS
+* PD_N arrives on VDDD; the analog blocks take PD on VDDA, uq_los on VDDD.
+XPDA PD_N PD VDDA VSSA uq_inv
+XPDD PD_N PD_D VDDD VSSD uq_inv
+
+* REFERENCE
+XBIAS VDDA VSSA PD NB PB VCM VPRE uq_bias
+
+* INPUT COUPLING
+* INB is biased from VCM through two RC sections. A single Rb to VCM carried the
+* IF current into VCM, which every section OTA uses as its reference.
+XCIN INB IF_IN sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 $ 2 pF, bottom plate on the driven pin
+XRB1 INB INBIAS VSSA sky130_fd_pr__res_high_po_0p35 L=110 mult=1 $ 110 kohm, 0.7 MHz corner with Cin
+XRB2 INBIAS VCM VSSA sky130_fd_pr__res_high_po_0p35 L=110 mult=1 $ 110 kohm, isolates VCM
+XCB INBIAS VSSA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 $ 2 pF, shunts the IF current that Rb carries
+
+* CHAIN
+XCHAIN INB T0 TAP3 TAP2 TAP1 TAP4 VCM VCTRL NB PD VDDA VSSA uq_chain
+XZREF T0 REF_RAW PD VDDA VDDD VSSA VSSD uq_zcd
+XZBACK TAP4 BACK_RAW PD VDDA VDDD VSSA VSSD uq_zcd
+
+* CLOCK BUFFERS
+* REF and BACK get identical buffers so that the PFD sees equal loads.
+XREFB REF_RAW REF_CLK VDDD VSSD uq_buf2
+XBACKB BACK_RAW BACK_SPARE VDDD VSSD uq_buf2
+XLOS REF_RAW PD_D LOS VDDD VSSD uq_los
+
+* LOOP
+XPFD REF_RAW BACK_RAW PFD_ARM UP UPB DN DNB LOCK_ERR VDDD VSSD uq_pfd
+XCP UP UPB DN DNB PRESET VPRE VCTRL NB PB PD VDDA VSSA uq_cp
+XCL1 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ half of the 10 pF loop cap
+XCL2 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ other half
+
+* WIRE LOADS
+CW_INB INB VSSA 10f
+CW_REF REF_RAW VSSD 15f
+CW_BACK BACK_RAW VSSD 15f
+CW_UP UP VSSD 5f
+CW_DN DN VSSD 5f
+CW_VCTRL VCTRL VSSA 40f
+CW_NB NB VSSA 40f
+CW_VCM VCM VSSA 40f
+CW_LOCK LOCK_ERR VSSD 5f
+.ends

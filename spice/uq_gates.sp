@@ -1,0 +1,19 @@
+* uluquad glue gates on either supply
+
+.subckt uq_inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives a few gates
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+.ends
+
+.subckt uq_nand2 A B Y VDD VSS
+XMN1 Y A mid VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair at twice the inverter width
+XMN2 mid B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair at twice the inverter width
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+.ends
+
+* two inverters, the buffer on every logic net that crosses into or out of the sequencer
+.subckt uq_buf2 A Y VDD VSS
+X1 A mid VDD VSS uq_inv
+X2 mid Y VDD VSS uq_inv
+.ends

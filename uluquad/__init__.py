@@ -1,0 +1,1 @@
+"""Measurement and behavioural model of the uluquad quadrature generator."""

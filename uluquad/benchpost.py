@@ -1,0 +1,150 @@
+"""Figures of the transient benches, printed as `name = value` for the sign-off tool.
+
+Run after a bench in its run folder: python3 -m uluquad.benchpost lock|wake.
+Any figure that cannot be measured ends the script with an error, so the run fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from uluquad import measure
+from uluquad.waveform import read_wrdata
+
+TAPS = ("v(tap1)", "v(tap2)", "v(tap3)", "v(tap4)")
+REFERENCE = "v(xdut.xcore.t0)"
+CYCLES = 8
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise SystemExit(f"benchpost: {name} is not set")
+    return float(value)
+
+
+def emit(name, value, unit_scale=1.0):
+    value = float(value) * unit_scale
+    if not np.isfinite(value):
+        raise SystemExit(f"benchpost: {name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def tap_fits(table, freq, start, stop):
+    t = table["time"]
+    reference = measure.fit_sine(t, table[REFERENCE], freq, start, stop)
+    taps = {pin: measure.fit_sine(t, table[TAPS[pin - 1]], freq, start, stop) for pin in (1, 2, 3, 4)}
+    return reference, taps
+
+
+def release_lag(table, freq, vddd, after):
+    """Chain lag at PRESET release, counted without the four inversions (0 to 720 degrees)."""
+    t = table["time"]
+    release = measure.crossing(t, table["v(xdut.preset)"], vddd / 2, rising=False, after=after)
+    reference, taps = tap_fits(table, freq, release - 4 / freq, release)
+    chain = [reference, taps[3], taps[2], taps[1], taps[4]]  # T0 T1 T2 T3 T4
+    stages = [(measure.lag_deg(a, b) - 180.0) % 360.0 for a, b in zip(chain, chain[1:])]
+    held = np.interp(release, t, table["v(xdut.xcore.vpre)"] - table["v(xdut.vctrl)"])
+    return sum(stages), held
+
+
+def emit_taps(figures, taps):
+    for pin in (1, 2, 3, 4):
+        emit(f"tap{pin}_lag_deg", figures.lags_deg[pin])
+        emit(f"tap{pin}_mv", taps[pin].amplitude, 1e3)
+    emit("tap4_error_deg", figures.tap4_error_deg)
+    emit("phase_error_deg", figures.phase_error_deg)
+    emit("balance_db", figures.balance_db)
+
+
+def corner():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return folder, environment("SIGNOFF_FREQ"), environment("SIGNOFF_VDD"), environment("SIGNOFF_VDDD")
+
+
+def supply_power(table, vdd, vddd, start, stop):
+    t = table["time"]
+    return measure.mean_power(t, [(vdd, -table["i(vdda)"]), (vddd, -table["i(vddd)"])], start, stop)
+
+
+def lock():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "lock.txt", ["time", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
+    t = table["time"]
+
+    wake = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
+    lag, held = release_lag(table, freq, vddd, wake)
+    ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake)
+    start = t[-1] - CYCLES / freq
+    if start < ready:
+        raise SystemExit(f"benchpost: READY at {ready * 1e6:.3f} us leaves under {CYCLES} cycles")
+    reference, taps = tap_fits(table, freq, start, t[-1])
+    figures = measure.tap_figures(reference, taps)
+
+    emit("lock_us", ready - wake, 1e6)
+    emit("release_lag_deg", lag)
+    emit("release_vpre_error_mv", held, 1e3)
+    emit_taps(figures, taps)
+    emit("power_mw", supply_power(table, vdd, vddd, start, t[-1]), 1e3)
+
+
+def wake():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "wake.txt", ["time", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
+    t = table["time"]
+
+    first = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
+    sleep = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=False, after=first)
+    if measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=first) > sleep:
+        raise SystemExit("benchpost: no lock before power-down")
+    wake_edge = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True, after=sleep)
+    # last third of power-down, once the nodes have discharged
+    window = (t > sleep + (wake_edge - sleep) * 2 / 3) & (t < wake_edge)
+    if window.sum() < 3:
+        raise SystemExit("benchpost: too few points in power-down")
+    current = -(table["i(vdda)"] + table["i(vddd)"])[window]
+    lag, held = release_lag(table, freq, vddd, wake_edge)
+    ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake_edge)
+    if ready + CYCLES / freq > t[-1]:
+        raise SystemExit(f"benchpost: READY {1e6 * (ready - wake_edge):.3f} us after wake leaves under {CYCLES} cycles")
+    reference, taps = tap_fits(table, freq, ready, ready + CYCLES / freq)
+    figures = measure.tap_figures(reference, taps)
+
+    emit("ipd_ua", np.mean(current), 1e6)
+    emit("ready_us", ready - wake_edge, 1e6)
+    emit("release_lag_deg", lag)
+    emit("release_vpre_error_mv", held, 1e3)
+    emit("tap4_error_deg", figures.tap4_error_deg)
+    emit("phase_error_deg", figures.phase_error_deg)
+
+
+def mc():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "mc.txt", ["time", "v(xcore.t0)", *TAPS, "v(lock_err)", "v(ref_clk)"])
+    t = table["time"]
+    start = t[-1] - CYCLES / freq
+    reference = measure.fit_sine(t, table["v(xcore.t0)"], freq, start)
+    taps = {pin: measure.fit_sine(t, table[TAPS[pin - 1]], freq, start) for pin in (1, 2, 3, 4)}
+    figures = measure.tap_figures(reference, taps)
+
+    # LOCK_ERR as the sequencer samples it, on falling REF edges
+    edges = measure.falling_edges(t, table["v(ref_clk)"], vddd / 2, after=start)
+    if len(edges) < CYCLES - 1:
+        raise SystemExit(f"benchpost: {len(edges)} REF edges in the last {CYCLES} cycles")
+    errors = int(np.sum(np.interp(edges, t, table["v(lock_err)"]) > vddd / 2))
+
+    emit_taps(figures, taps)
+    emit("lock_err_cycles", errors)
+
+
+def main(argv):
+    benches = {"lock": lock, "wake": wake, "mc": mc}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: python3 -m uluquad.benchpost " + "|".join(benches))
+    benches[argv[1]]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)
