@@ -12,7 +12,7 @@ FREQ ?= 20e6
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: all netlist rtl build lock wake psr mc stab start stage gm pfd zcd los test signoff pending clean check-args
+.PHONY: all netlist rtl build lock wake psr mc stab start test signoff pending clean check-args
 
 all: build
 
@@ -38,13 +38,14 @@ build/rtl/uq_seq.vvp: rtl/uq_seq.sv
 check-args:
 	@$(PYTHON) -m uluquad.args --freq '$(FREQ)' --corner '$(CORNER)' --temp '$(TEMP)'
 
-AT = --at freq=$(FREQ) $(if $(strip $(TEMP)),--at temp=$(TEMP))
+TEMP_AT = $(if $(strip $(TEMP)),--at temp=$(TEMP))
 
-lock wake psr stab start: build check-args
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --schematic
+lock wake psr mc: build check-args
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $(TEMP_AT) --schematic
 
-mc: build check-args
-	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT) --schematic
+# stab and start cover 12 to 30 MHz in one run, so they take no FREQ
+stab start: build check-args
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT) --schematic
 
 # TESTS
 test:

@@ -203,30 +203,36 @@ C {lab_pin.sym} 920 2040 0 0 {name=l119 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 960 2070 0 1 {name=l120 sig_type=std_logic lab=hd2}
 C {lab_pin.sym} 960 2040 0 1 {name=l121 sig_type=std_logic lab=VDDA}
 T {matches the first header drop} 1000 2030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2040 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2010 0 1 {name=l122 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1340 2040 0 0 {name=l123 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1380 2070 0 1 {name=l124 sig_type=std_logic lab=c}
+C {lab_pin.sym} 1380 2040 0 1 {name=l125 sig_type=std_logic lab=VDDA}
+T {parks c high in power-down, else it floats into the VDDD drivers} 1420 2030 0 0 0.25 0.25 {}
 T {OUTPUT DRIVERS} 0 2140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2240 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2210 0 1 {name=l122 sig_type=std_logic lab=d}
-C {lab_pin.sym} 80 2240 0 0 {name=l123 sig_type=std_logic lab=c}
-C {lab_pin.sym} 120 2270 0 1 {name=l124 sig_type=std_logic lab=VSSD}
-C {lab_pin.sym} 120 2240 0 1 {name=l125 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 120 2210 0 1 {name=l126 sig_type=std_logic lab=d}
+C {lab_pin.sym} 80 2240 0 0 {name=l127 sig_type=std_logic lab=c}
+C {lab_pin.sym} 120 2270 0 1 {name=l128 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 120 2240 0 1 {name=l129 sig_type=std_logic lab=VSSD}
 T {min} 160 2230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2240 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 2210 0 1 {name=l126 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 500 2240 0 0 {name=l127 sig_type=std_logic lab=c}
-C {lab_pin.sym} 540 2270 0 1 {name=l128 sig_type=std_logic lab=d}
-C {lab_pin.sym} 540 2240 0 1 {name=l129 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 540 2210 0 1 {name=l130 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 500 2240 0 0 {name=l131 sig_type=std_logic lab=c}
+C {lab_pin.sym} 540 2270 0 1 {name=l132 sig_type=std_logic lab=d}
+C {lab_pin.sym} 540 2240 0 1 {name=l133 sig_type=std_logic lab=VDDD}
 T {balanced edges} 580 2230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 2240 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 2210 0 1 {name=l130 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 920 2240 0 0 {name=l131 sig_type=std_logic lab=d}
-C {lab_pin.sym} 960 2270 0 1 {name=l132 sig_type=std_logic lab=VSSD}
-C {lab_pin.sym} 960 2240 0 1 {name=l133 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 960 2210 0 1 {name=l134 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 920 2240 0 0 {name=l135 sig_type=std_logic lab=d}
+C {lab_pin.sym} 960 2270 0 1 {name=l136 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 960 2240 0 1 {name=l137 sig_type=std_logic lab=VSSD}
 T {drives the PFD} 1000 2230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 2240 0 0 {name=M23 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 2210 0 1 {name=l134 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 1340 2240 0 0 {name=l135 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1380 2270 0 1 {name=l136 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1380 2240 0 1 {name=l137 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1380 2210 0 1 {name=l138 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1340 2240 0 0 {name=l139 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1380 2270 0 1 {name=l140 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1380 2240 0 1 {name=l141 sig_type=std_logic lab=VDDD}
 T {drives the PFD} 1420 2230 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IN}
 C {opin.sym} -300 30 0 0 {name=p1 lab=OUT}

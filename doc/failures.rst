@@ -28,5 +28,9 @@ Reference and pump
 Integration
 -----------
 
+- **Taps 3 dB apart in the first lock.** Rb (res_high_po, about 320 ohm a square, not 2 kohm) was 19 kohm from INB to VCM and carried the IF current into VCM, which every section OTA takes as its reference. At 4 kohm of VCM impedance at 20 MHz the stages ran 11 to 14 degrees off and 2.7 dB apart. INB is now biased through two 110 kohm sections with 2 pF between them, and the .ac stage errors fell below 0.5 degrees.
+- **No READY at ff.** With INB biased through 220 kohm and 4 pF the input buffer's DC level took several microseconds to settle, the chain's gm drifted with it and the loop chased a moving lock point. PRESET now shorts both RC sections to VCM through transmission gates, so INB starts at VCM when the loop is released.
+- **Slow acquisition at ss.** With the pump current equal to one TAIL UNIT's current the correction was 0.12 to 0.15 a cycle and the ss lock at 20 MHz took 3.98 us. The pump mirrors are now two to one.
+
 - **Sequencer never ran.** The d_cosim model named the compiled sequencer through $ROOT inside an included subcircuit file, where the path was not expanded, and Icarus started with no ports. The model is now given by each testbench.
 - **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.

@@ -1,5 +1,3 @@
-* uluquad macro: analog core and the co-simulated wake-up sequencer
-
 .subckt uluquad IF_IN TAP1 TAP2 TAP3 TAP4 PD_N READY VDDA VSSA VDDD VSSD
 XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD uq_core
 

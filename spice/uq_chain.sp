@@ -1,5 +1,3 @@
-* uq_chain: buffered all-pass chain with dummy section
-
 .subckt uq_chain INB T0 T1 T2 T3 T4 VCM VCTRL NB PD VDDA VSSA
 
 * INPUT BUFFER

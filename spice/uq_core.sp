@@ -1,6 +1,4 @@
-* uluquad analog core: chain, reference, detectors, loop and input coupling
-* TAP1..TAP4 are the chain nodes in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4.
-* VCTRL is brought out so that a testbench can hold or preset it.
+* VCTRL is a pin so that a testbench can hold or preset it.
 
 .subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD
 
@@ -19,8 +17,14 @@ XCIN INB IF_IN sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 $ 2 pF, bottom plat
 XRB1 INB INBIAS VSSA sky130_fd_pr__res_high_po_0p35 L=110 mult=1 $ 110 kohm, 0.7 MHz corner with Cin
 XRB2 INBIAS VCM VSSA sky130_fd_pr__res_high_po_0p35 L=110 mult=1 $ 110 kohm, isolates VCM
 XCB INBIAS VSSA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 $ 2 pF, shunts the IF current that Rb carries
+* The second section settles in microseconds, so PRESET shorts it to VCM. INB
+* itself is left to settle through XRB1 (0.22 us), so the IF still reaches the
+* chain while VCTRL is preset.
+XPREB PRESET PRESET_B VDDD VSSD uq_inv
+XPC INBIAS VCM PRESET PRESET_B VDDA VSSA uq_tgate
 
 * CHAIN
+* The pins take the chain nodes in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4.
 XCHAIN INB T0 TAP3 TAP2 TAP1 TAP4 VCM VCTRL NB PD VDDA VSSA uq_chain
 XZREF T0 REF_RAW PD VDDA VDDD VSSA VSSD uq_zcd
 XZBACK TAP4 BACK_RAW PD VDDA VDDD VSSA VSSD uq_zcd
@@ -29,6 +33,7 @@ XZBACK TAP4 BACK_RAW PD VDDA VDDD VSSA VSSD uq_zcd
 * REF and BACK get identical buffers so that the PFD sees equal loads.
 XREFB REF_RAW REF_CLK VDDD VSSD uq_buf2
 XBACKB BACK_RAW BACK_SPARE VDDD VSSD uq_buf2
+XBACKL BACK_RAW BACK_LOAD VDDD VSSD uq_inv $ matches the uq_los input on REF
 XLOS REF_RAW PD_D LOS VDDD VSSD uq_los
 
 * LOOP

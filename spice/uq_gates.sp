@@ -1,5 +1,3 @@
-* uluquad glue gates on either supply
-
 .subckt uq_inv A Y VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives a few gates
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
@@ -16,4 +14,10 @@ XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 .subckt uq_buf2 A Y VDD VSS
 X1 A mid VDD VSS uq_inv
 X2 mid Y VDD VSS uq_inv
+.ends
+
+* transmission gate, on while EN is high
+.subckt uq_tgate A B EN EN_B VDD VSS
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt, passes 1.1 V from a 1.71 V gate
+XMP A EN_B B VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries most of the precharge at VCM
 .ends

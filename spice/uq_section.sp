@@ -1,5 +1,3 @@
-* uq_section: gm-C all-pass section
-
 .subckt uq_section IN OUT VCM VCTRL NB VDDA VSSA
 
 * CAPACITOR

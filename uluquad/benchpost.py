@@ -1,8 +1,4 @@
-"""Figures of the transient benches, printed as `name = value` for the sign-off tool.
-
-Run after a bench in its run folder: python3 -m uluquad.benchpost lock|wake.
-Any figure that cannot be measured ends the script with an error, so the run fails.
-"""
+"""Figures of the transient benches, printed as `name = value` lines."""
 
 import os
 import sys
@@ -50,6 +46,21 @@ def release_lag(table, freq, vddd, after):
     return sum(stages), held
 
 
+def correction_per_cycle(table, freq, start, stop):
+    """Share of the phase error that the loop removes each cycle while it acquires."""
+    t = table["time"]
+    errors = []
+    for cycle in range(int((stop - start) * freq) - 1):
+        begin = start + cycle / freq
+        reference = measure.fit_sine(t, table[REFERENCE], freq, begin, begin + 1 / freq)
+        back = measure.fit_sine(t, table["v(tap4)"], freq, begin, begin + 1 / freq)
+        errors.append(measure.wrap180(measure.lag_deg(reference, back)))
+    ratios = [later / now for now, later in zip(errors, errors[1:]) if abs(now) > 10.0]
+    if not ratios:
+        raise SystemExit("benchpost: no acquisition cycle with more than 10 degrees of error")
+    return 1.0 - float(np.median(ratios))
+
+
 def emit_taps(figures, taps):
     for pin in (1, 2, 3, 4):
         emit(f"tap{pin}_lag_deg", figures.lags_deg[pin])
@@ -83,8 +94,11 @@ def lock():
     reference, taps = tap_fits(table, freq, start, t[-1])
     figures = measure.tap_figures(reference, taps)
 
+    release = measure.crossing(t, table["v(xdut.preset)"], vddd / 2, rising=False, after=wake)
+
     emit("lock_us", ready - wake, 1e6)
     emit("release_lag_deg", lag)
+    emit("correction_per_cycle", correction_per_cycle(table, freq, release, ready))
     emit("release_vpre_error_mv", held, 1e3)
     emit_taps(figures, taps)
     emit("power_mw", supply_power(table, vdd, vddd, start, t[-1]), 1e3)

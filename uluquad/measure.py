@@ -1,8 +1,7 @@
 """Phase, amplitude, lock-time and power measurements on transient waveforms.
 
-Phases are lags in degrees against a reference node, positive when the signal
-comes later. The taps are numbered in lag order: TAP(k+1) lags TAP(k) by 90
-degrees, and TAP4 lags the input buffer's output (T0) by a whole turn.
+Phases are lags in degrees, positive when the signal comes later. TAP(k+1)
+lags TAP(k) by 90 degrees, and TAP4 lags T0 by a whole turn.
 """
 
 from dataclasses import dataclass
