@@ -25,12 +25,28 @@ Reference and pump
 - **VPRE 5 to 8 mV low.** The replica TAIL UNIT sat at a Vds of 1.4 V. A diode-connected device in series brings its Vds to about its Vgs.
 - **Preset multiple of 1.2 Iref per TAIL UNIT.** VPRE came out at 0.73 V at tt against a 20 MHz lock point of 0.63 V, which put the preset point near 40 MHz. The preset current is now Iref/4 per TAIL UNIT, from a stack of four PB units.
 
+Detectors, PFD and loss of signal
+---------------------------------
+
+- **Detector rang for 1 us.** A 4 Mohm feedback resistor drawn as if res_high_po had 2 kohm a square was a 4 mm line, and its own capacitance added a second pole to the bias loop. The feedback is 3 Mohm with a 43 fF MIM across the amplifier, for a 1.1 MHz corner.
+- **Pseudo-resistor feedback kept an offset.** The kick when the start-up switch opened left a few millivolts on the amplifier input against a swing of 2 mV. The feedback is back to poly, which forgets the kick in about 150 ns.
+- **No detector edges for 360 ns after power-down.** The start-up switch was driven by a slow ramp and stayed weakly on. The ramp is buffered by two inverters into a complementary switch.
+- **UP never rose.** An inner node named "up" was the port UP, because SPICE names ignore case. The node was renamed.
+- **Window clock never fired.** The RC delay filtered out the 0.4 ns OR pulse. The pulse is stretched by a slow-falling stage ahead of the RC.
+- **Spurious UP and DN pulses 16 ns after a reset.** The precharged node between the two series PMOS shared its charge onto node x while REF was high. The clock PMOS is next to x, and x and y have weak keepers.
+- **UP stuck at ss.** The new keeper on x overpowered the series precharge. The keeper is L=4 and the precharge PMOS W=1.68.
+- **LOS never went low.** The edge-pulse XNOR had its inputs paired wrongly.
+
 Integration
 -----------
 
 - **Taps 3 dB apart in the first lock.** Rb (res_high_po, about 320 ohm a square, not 2 kohm) was 19 kohm from INB to VCM and carried the IF current into VCM, which every section OTA takes as its reference. At 4 kohm of VCM impedance at 20 MHz the stages ran 11 to 14 degrees off and 2.7 dB apart. INB is now biased through two 110 kohm sections with 2 pF between them, and the .ac stage errors fell below 0.5 degrees.
 - **No READY at ff.** With INB biased through 220 kohm and 4 pF the input buffer's DC level took several microseconds to settle, the chain's gm drifted with it and the loop chased a moving lock point. PRESET now shorts both RC sections to VCM through transmission gates, so INB starts at VCM when the loop is released.
+- **Release lag unreadable.** The first precharge also shorted INB to VCM, so the chain had almost no input while VCTRL was preset and the lag printed at release was meaningless (840 degrees at ff, 12 MHz). Only the second section is shorted now, and INB settles through its own 110 kohm in 0.22 us.
 - **Slow acquisition at ss.** With the pump current equal to one TAIL UNIT's current the correction was 0.12 to 0.15 a cycle and the ss lock at 20 MHz took 3.98 us. The pump mirrors are now two to one.
 
 - **Sequencer never ran.** The d_cosim model named the compiled sequencer through $ROOT inside an included subcircuit file, where the path was not expanded, and Icarus started with no ports. The model is now given by each testbench.
 - **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.
+- **Loop offset of 2.5 degrees at ff.** The pump's down branch idled on a PMOS diode near 1 V while VCTRL sat near 0.5 V, so each time DN turned on the charge on the sink node went into the loop capacitor: 9.8 fC a cycle at ff, 5.3 fC at tt. The down dump is now an NMOS diode at the TAIL UNIT density fed by a mirror of twice the pump current, so it idles at VCTRL. The charge error fell to 0.3 to 0.4 fC at every corner and the tap 4 error at tt, 20 MHz from 1.5 to under 1 degree.
+- **184 uA in power-down at ff.** The detector's second stage lost its supply through the power-down header and its output floated, so every VDDD gate behind it conducted. A PMOS now parks that node high in power-down, and the detector draws 47 nA from VDDD there.
+

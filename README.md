@@ -15,7 +15,25 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-RESULTS_TABLE
+The table is from the sign-off run that .ci/run made on a clean clone of commit 6f54ccd on 2026-12-22 (`signoff run signoff/uluquad.toml`, 1706 s on 8 cores). Every figure is on schematic transistors with estimated wire loads. That run ended SIGNOFF FAIL because three rows lacked a pending entry or a written reason, which later commits add without touching a circuit. Rows still open are listed in `signoff/pending`.
+
+| Row | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 1.15 / 0.94 / 0.79 | 1.68 / 1.31 / 0.96 | 0.98 / 1.35 / 1.23 | 5 deg |
+| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 1.13 / 0.69 / 0.42 | 1.40 / 0.94 / 0.58 | 1.38 / 1.20 / 0.85 | 3 deg (stretch 1.5) |
+| amplitude balance, 12 / 20 / 30 MHz | lock | 0.04 / 0.19 / 0.28 | 0.31 / 0.06 / 0.08 | 0.25 / 0.39 / 0.42 | 1.0 dB (stretch 0.5) |
+| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 6.1 | | | 3 deg, open |
+| PD_N to READY, 20 MHz | wake | 2.63 | 2.83 | 2.43 | 4 us |
+| tap 4 at READY after wake-up, 20 MHz | wake | 1.16 | 1.58 | 1.98 | 5 deg |
+| supply power, 20 MHz | lock | 2.32 | | | 4.0 mW |
+| power-down current | wake | 0.82 | 0.77 | 2.25 | 2 uA, open |
+| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 25.9 / 24.9 | 25.7 / 25.0 | 25.4 / 23.9 | 30 dB, open |
+| buffer phase margin | stab | 76.9 | 75.0 | 77.3 | 60 deg |
+| load OTA phase margin | stab | 94.4 | 94.9 | 93.8 | 60 deg |
+| reference current after start-up events | start | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
+| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.72 / 2.63 / 2.32 | 3.55 / 2.88 / 2.62 | 4.55 / 2.43 / 1.89 | none |
+
+The loop correction, the model agreement and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
 
 ## Use
 
