@@ -15,7 +15,7 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the sign-off run that .ci/run made on a clean clone of commit 6f54ccd on 2026-12-22 (`signoff run signoff/uluquad.toml`, 1706 s on 8 cores). Every figure is on schematic transistors with estimated wire loads. That run ended SIGNOFF FAIL because three rows lacked a pending entry or a written reason, which later commits add without touching a circuit. Rows still open are listed in `signoff/pending`.
+The table is from the sign-off run that .ci/run made on a clean clone of commit 9791083 on 2026-12-23 (`signoff run signoff/uluquad.toml`, SIGNOFF OPEN, 1803 s on 8 cores). Every figure is on schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -34,6 +34,10 @@ The table is from the sign-off run that .ci/run made on a clean clone of commit 
 | lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.72 / 2.63 / 2.32 | 3.55 / 2.88 / 2.62 | 4.55 / 2.43 / 1.89 | none |
 
 The loop correction, the model agreement and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
+
+![Lock at ss, 12 MHz](doc/lock_ss_12MHz.png)
+
+The plot shows the ss, 12 MHz lock run of the same sign-off (the earlier clean-clone run of commit 6f54ccd, whose circuits and figures are the same), drawn by `python3 -m uluquad.plots` from the run's lock.txt. READY shows a 0.5 V glitch while VDDD ramps through 0.9 V with PD_N low, before the sequencer's output buffers have a supply.
 
 ## Use
 
