@@ -96,17 +96,17 @@ Two further cases were worked from the plan and the requirements alone.
 Runs behind the table
 ---------------------
 
-The runs below were made with ``signoff sim``, one bench at one corner, on schematic transistors, except where a hand run of the same deck with the corner's model files is named. Figures from runs made before the last changes to uq_cp are marked as such.
+Figures named as from the sign-off run come from the .ci/run sign-off of commit 9791083. The others come from ``signoff sim`` runs of one bench at one corner, or from a hand run of the same deck with the corner's model files where that is named. All are on schematic transistors.
 
-- Finding 1: ``stage_ac`` at tt gave a stage gain spread of 0.097 dB from 12 to 30 MHz. The lock runs gave a worst amplitude balance of 0.44 dB (ff, 20 and 30 MHz, before the last uq_cp change).
+- Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.097 to 0.130 dB from 12 to 30 MHz over the three corners, and the lock runs a worst amplitude balance of 0.42 dB (ff, 30 MHz).
 - Finding 2: ``ota_gm`` at tt reached 330 uS at VCTRL 0.75 V with the tail 230 mV above Vdsat, and peaked at 420 uS. Hand runs before the tail units were merged into fingers gave a peak of 404 uS at ss, -40 C, with the tail 240 mV above Vdsat at 330 uS, and 291 uS at ss and 85 C, a crossing, which still covers the 220 uS that a 30 MHz lock needs there.
 - Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 88 to 93 degrees.
-- Finding 4: the lag at release was 387 degrees at tt, 20 MHz, 459 at ss, 20 MHz and 201 at ff, 12 MHz. Runs before the last uq_cp change gave 241 (tt, 12 MHz), 472 (tt, 30 MHz), 524 (ss, 30 MHz), 293 (ff, 20 MHz) and 394 (ff, 30 MHz). The ff, 12 MHz and ss, 30 MHz cases sit 11 and 6 degrees inside the window, so the crossings were not run at these two ends and remain open.
+- Finding 4: in the sign-off run the lag at release ran from 201 degrees (ff, 12 MHz) to 492 (ss, 30 MHz), against the 190 to 530 degree window. The ff, 12 MHz case sits 11 degrees inside the window. The crossings were not run and remain open.
 - Finding 5: VPRE minus VCTRL at release was under 0.04 mV in every lock and wake run, and ``cp_match`` gave a VPRE settle of 71 ns at tt. A lock started from VCTRL at 0.3 V was not run.
 - Finding 6: ``pfd_skew`` gave a window of 0.51 and 0.53 ns at tt. Hand runs gave 0.68 and 0.71 ns at ss, 0.40 and 0.42 ns at ff and 0.36 ns at ff and -40 C, a crossing. The ss figure on the BACK-leading side is over 0.69 ns, and the row is open.
 - Finding 7: ``los`` asserted LOS 196 ns after the last REF edge at tt, and a hand run gave 254 ns at ss. The run with the IF stopped for 2 us after READY and the start-up with PD_N high through a 100 us ramp were not run.
-- Finding 8: the lock runs printed a correction of 0.27 to 0.28 a cycle at tt and ss, 20 MHz and at ff, 12 MHz, and 0.23 to 0.51 in the runs before the last uq_cp change. No case came near 1.
-- Finding 9: ``psr`` printed every tap. TAP1 and TAP3 reject 25.8 and 26.6 dB at tt, against 30 dB, and the row is open.
-- Finding 10: a lock run at 20 MHz took 5 CPU-minutes at tt, a wake run about 10, an mc sample about 2 and a psr run 1.5. The whole sign-off run took 1706 s on 8 cores.
+- Finding 8: the sign-off lock runs printed a correction of 0.23 to 0.33 a cycle over the three corners and frequencies. No case came near 1.
+- Finding 9: ``psr`` printed every tap. In the sign-off run TAP1 and TAP3 rejected 23.9 to 26.6 dB against 30 dB at the 12 and 30 MHz lock points, and the row is open.
+- Finding 10: a lock run at 20 MHz took 5 CPU-minutes at tt, a wake run about 10, an mc sample about 2 and a psr run 1.5. The whole sign-off run took 1803 s on 8 cores.
 - Case 12: in the sign-off run, nine of ten mc samples at 12 MHz held LOCK_ERR low in all of the last 8 cycles. Sample 10 raised it on the last cycle, with tap 4 7.3 degrees from T0, and the row is open. Detector mismatch moves the taps without moving the PFD's view of the error, so most samples with several degrees at the taps still read as locked.
 - Case 13: the quadrature rows are met on the schematic and stay on the pending list under ``extracted_quadrature``.

@@ -41,7 +41,7 @@ Integration
 -----------
 
 - **Taps 3 dB apart in the first lock.** Rb (res_high_po, about 320 ohm a square, not 2 kohm) was 19 kohm from INB to VCM and carried the IF current into VCM, which every section OTA takes as its reference. At 4 kohm of VCM impedance at 20 MHz the stages ran 11 to 14 degrees off and 2.7 dB apart. INB is now biased through two 110 kohm sections with 2 pF between them, and the .ac stage errors fell below 0.5 degrees.
-- **No READY at ff.** With INB biased through 220 kohm and 4 pF the input buffer's DC level took several microseconds to settle, the chain's gm drifted with it and the loop chased a moving lock point. PRESET now shorts both RC sections to VCM through transmission gates, so INB starts at VCM when the loop is released.
+- **No READY at ff.** With INB biased through 220 kohm and 4 pF the input buffer's DC level took several microseconds to settle, the chain's gm drifted with it and the loop chased a moving lock point. PRESET was made to short both RC sections to VCM through transmission gates, so INB started at VCM when the loop was released. The next entry narrows that.
 - **Release lag unreadable.** The first precharge also shorted INB to VCM, so the chain had almost no input while VCTRL was preset and the lag printed at release was meaningless (840 degrees at ff, 12 MHz). Only the second section is shorted now, and INB settles through its own 110 kohm in 0.22 us.
 - **Slow acquisition at ss.** With the pump current equal to one TAIL UNIT's current the correction was 0.12 to 0.15 a cycle and the ss lock at 20 MHz took 3.98 us. The pump mirrors are now two to one.
 
