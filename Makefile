@@ -12,11 +12,24 @@ FREQ ?= 20e6
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: all netlist rtl build lock wake psr mc stab start test signoff pending clean check-args
+# Make puts command-line variables into every recipe's environment, and iverilog
+# takes TEMP as its scratch folder, so the bench arguments stay out of it.
+unexport FREQ CORNER TEMP
 
 all: build
 
-build: netlist rtl
+# SET-UP
+# The Python packages that the measurement code and the tests import.
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+.PHONY: all setup netlist rtl build lock wake psr mc stab start test signoff pending clean check-args
+
+build: setup netlist rtl
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -35,7 +48,7 @@ build/rtl/uq_seq.vvp: rtl/uq_seq.sv
 
 # BENCHES
 # One bench at one corner, e.g. make lock FREQ=20e6 CORNER=ss TEMP=-40.
-check-args:
+check-args: setup
 	@$(PYTHON) -m uluquad.args --freq '$(FREQ)' --corner '$(CORNER)' --temp '$(TEMP)'
 
 TEMP_AT = $(if $(strip $(TEMP)),--at temp=$(TEMP))
@@ -48,7 +61,7 @@ stab start: build check-args
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT) --schematic
 
 # TESTS
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF

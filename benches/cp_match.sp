@@ -1,10 +1,13 @@
 uq_cp up/down match and preset settle
 
+.include $ROOT/spice/uq_preset.sp
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpdb pdb 0 0
-xbias vdda 0 pdb nb pb vcm vpre uq_bias
+xbias vdda 0 pdb nb pb vcm uq_bias
+xpreset vdda 0 pdb nb pb vpre uq_preset
 
 * LOGIC DRIVE
 * Each input comes from an inverter on VDDD, as in the core.
@@ -31,16 +34,22 @@ vtu tud 0 0.9
 xtu tud vc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRESET SETTLE ON THE LOOP CAP
+* Up from VSSA after power-down at 10 us, then down from VDDA at 12 us.
 vpd2 pd2 0 pwl 0 {vdd} 10u {vdd} 10.0001u 0
-vpr2 pr2n 0 pwl 0 {vddd} 10u {vddd} 10.0001u 0
+vpr2 pr2n 0 pwl 0 {vddd} 10u {vddd} 10.0001u 0 11.5u 0 11.5001u {vddd}
 xd5 pr2n pr2 vddd drv
 xcp2 0 vddd 0 vddd pr2 vpre vctrl2 nb pb pd2 vdda 0 uq_cp
 xcl vctrl2 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+vpr3 pr3n 0 pwl 0 {vddd} 12u {vddd} 12.0001u 0
+xd6 pr3n pr3 vddd drv
+xcp3 0 vddd 0 vddd pr3 vpre vctrl3 nb pb pd vdda 0 uq_cp
+xcl3 vctrl3 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+.ic v(vctrl3)={vdd}
 
 .control
 set num_threads=1
-save i(vmeas) i(vtu) v(vctrl2) v(vpre)
-tran 1n 11u
+save i(vmeas) i(vtu) v(vctrl2) v(vctrl3) v(vpre)
+tran 1n 13.5u
 
 * pump current is the change from the idle level in each window
 let ipump=-i(vmeas)
@@ -58,9 +67,13 @@ meas tran id3 avg ipump from=8.6u to=8.95u
 meas tran i03 avg ipump from=6.6u to=6.95u
 meas tran it3 avg itail from=6.6u to=6.95u
 let tset=-1
-meas tran vfin find v(vctrl2) at=10.99u
+let tdown=-1
+meas tran vfin find v(vctrl2) at=11.45u
 let e=abs(v(vctrl2)-vfin)
-meas tran tset when e=10m cross=LAST
+meas tran tset when e=10m cross=LAST from=10u to=11.45u
+meas tran vfin3 find v(vctrl3) at=13.45u
+let e3=abs(v(vctrl3)-vfin3)
+meas tran tdown when e3=10m cross=LAST from=12u to=13.45u
 
 let up1=iu1-i01
 let dn1=i01-id1
@@ -68,8 +81,12 @@ let up2=iu2-i02
 let dn2=i02-id2
 let up3=iu3-i03
 let dn3=i03-id3
-if tset < 10u
+if tset < 10u or tdown < 12u
   echo "preset settle not found"
+  quit 1
+end
+if vfin3 > vfin + 10m or vfin3 < vfin - 10m
+  echo "VPRE moved between the two presets"
   quit 1
 end
 if up1 <= 0 or dn1 <= 0 or up2 <= 0 or dn2 <= 0 or up3 <= 0 or dn3 <= 0
@@ -90,6 +107,7 @@ let r1=(up1+dn1)/(2*it1)
 let r2=(up2+dn2)/(2*it2)
 let r3=(up3+dn3)/(2*it3)
 let ts=(tset-10.0001u)*1e9
+let tsd=(tdown-12.0001u)*1e9
 echo "cp_mismatch_pct = $&mism"
 echo "cp_mismatch_0p5_pct = $&m1"
 echo "cp_mismatch_0p8_pct = $&m2"
@@ -103,5 +121,6 @@ echo "cp_current_1p1_ua = $&iu11"
 echo "cp_ratio_0p8 = $&r2"
 echo "cp_ratio_1p1 = $&r3"
 echo "vpre_settle_ns = $&ts"
+echo "vpre_settle_ns = $&tsd"
 .endc
 .end

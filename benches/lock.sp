@@ -3,6 +3,7 @@ uluquad lock from power-up
 .include $ROOT/spice/uq_gates.sp
 .include $ROOT/spice/uq_section.sp
 .include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_preset.sp
 .include $ROOT/spice/uq_core.sp
 .include $ROOT/spice/uluquad.sp
 .model uq_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/uq_seq.vvp"]
@@ -40,8 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+save v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
 run
-wrdata lock.txt v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+wrdata lock.txt v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
 .endc
 .end

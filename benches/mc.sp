@@ -3,6 +3,7 @@ uluquad core locked at one mismatch sample
 .include $ROOT/spice/uq_gates.sp
 .include $ROOT/spice/uq_section.sp
 .include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_preset.sp
 .include $ROOT/spice/uq_core.sp
 
 .param f_if = {freq}
@@ -50,51 +51,8 @@ set wr_vecnames
 option numdgt=9
 save v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl) v(lock_err) v(ref_clk)
 
-* LOCK POINT OF THIS SAMPLE
 set f_hz = "$&f_if"
-set vlock = -1
-set vlow = 0
-set lag_low = 0
-foreach vc 0.42 0.45 0.48 0.51 0.54 0.57 0.60 0.63 0.66 0.69 0.72 0.75 0.78 0.81 0.84 0.87 0.90 0.93 0.96 0.99 1.02 1.05 1.08 1.11 1.14 1.17 1.20 1.23
-  alter vctl dc = $vc
-  op
-  ac lin 1 $f_hz $f_hz
-  let p = vector(5)
-  let p[0] = 180/pi*ph(v(xcore.t0))
-  let p[1] = 180/pi*ph(v(tap3))
-  let p[2] = 180/pi*ph(v(tap2))
-  let p[3] = 180/pi*ph(v(tap1))
-  let p[4] = 180/pi*ph(v(tap4))
-  let lag = 0
-  let k = 0
-  while k lt 4
-    let stage = p[k] - p[k+1] - 180
-    while stage lt 0
-      let stage = stage + 360
-    end
-    while stage ge 360
-      let stage = stage - 360
-    end
-    let lag = lag + stage
-    let k = k + 1
-  end
-  if $vlock lt 0
-    if lag le 360
-      if $lag_low gt 360
-        let cross = $vlow + ($vc - $vlow)*($lag_low - 360)/($lag_low - lag)
-        set vlock = "$&cross"
-      end
-    end
-  end
-  set vlow = $vc
-  set lag_low = "$&lag"
-  destroy all
-end
-if $vlock lt 0
-  echo "mc: no lock point between 0.42 and 1.23 V"
-  quit 1
-end
-echo "vctrl_lock = $vlock"
+.include $ROOT/benches/lock_point.ctl
 
 * CLOSED LOOP FROM THE LOCK POINT
 alterparam r_hold = 1e12

@@ -311,147 +311,9 @@ C {lab_pin.sym} 1340 3040 0 0 {name=l191 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 1380 3070 0 1 {name=l192 sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 1380 3040 0 1 {name=l193 sig_type=std_logic lab=VDDA}
 T {inverter} 1420 3030 0 0 0.25 0.25 {}
-T {PRESET REFERENCE} 0 3140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3240 0 0 {name=M20 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3210 0 1 {name=l194 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 80 3240 0 0 {name=l195 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 120 3270 0 1 {name=l196 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 120 3240 0 1 {name=l197 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 160 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 3240 0 0 {name=M21 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3210 0 1 {name=l198 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 500 3240 0 0 {name=l199 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 540 3270 0 1 {name=l200 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 540 3240 0 1 {name=l201 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 580 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3240 0 0 {name=M22 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3210 0 1 {name=l202 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 920 3240 0 0 {name=l203 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 960 3270 0 1 {name=l204 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 960 3240 0 1 {name=l205 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 1000 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 3240 0 0 {name=M23 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 3210 0 1 {name=l206 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1340 3240 0 0 {name=l207 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1380 3270 0 1 {name=l208 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 1380 3240 0 1 {name=l209 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 1420 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3440 0 0 {name=M25 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3410 0 1 {name=l210 sig_type=std_logic lab=YR}
-C {lab_pin.sym} 80 3440 0 0 {name=l211 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 120 3470 0 1 {name=l212 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 120 3440 0 1 {name=l213 sig_type=std_logic lab=VSSA}
-T {TAIL UNIT at Iref/4} 160 3430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 3440 0 0 {name=M40 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 3410 0 1 {name=l214 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 500 3440 0 0 {name=l215 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 540 3470 0 1 {name=l216 sig_type=std_logic lab=YR}
-C {lab_pin.sym} 540 3440 0 1 {name=l217 sig_type=std_logic lab=VSSA}
-T {drops a follower Vgs, so the TAIL UNIT sees Vds = Vgs} 580 3430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 3440 0 0 {name=M26 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 3410 0 1 {name=l218 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 3440 0 0 {name=l219 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 960 3470 0 1 {name=l220 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 960 3440 0 1 {name=l221 sig_type=std_logic lab=VSSA}
-T {follower, closes replica loop} 1000 3430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 3440 0 0 {name=M27 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 3410 0 1 {name=l222 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1340 3440 0 0 {name=l223 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1380 3470 0 1 {name=l224 sig_type=std_logic lab=K1}
-C {lab_pin.sym} 1380 3440 0 1 {name=l225 sig_type=std_logic lab=VSSA}
-T {follower sink, 0.5 x Iref} 1420 3430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3640 0 0 {name=M61 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3610 0 1 {name=l226 sig_type=std_logic lab=K1}
-C {lab_pin.sym} 80 3640 0 0 {name=l227 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 120 3670 0 1 {name=l228 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 120 3640 0 1 {name=l229 sig_type=std_logic lab=VSSA}
-T {follower sink, 0.5 x Iref} 160 3630 0 0 0.25 0.25 {}
-T {PRESET DRIVER} 0 3740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3840 0 0 {name=M29 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3810 0 1 {name=l230 sig_type=std_logic lab=Q1}
-C {lab_pin.sym} 80 3840 0 0 {name=l231 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 120 3870 0 1 {name=l232 sig_type=std_logic lab=D}
-C {lab_pin.sym} 120 3840 0 1 {name=l233 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 160 3830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 3840 0 0 {name=M30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3810 0 1 {name=l234 sig_type=std_logic lab=Q2}
-C {lab_pin.sym} 500 3840 0 0 {name=l235 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 540 3870 0 1 {name=l236 sig_type=std_logic lab=Q1}
-C {lab_pin.sym} 540 3840 0 1 {name=l237 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 580 3830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3840 0 0 {name=M31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3810 0 1 {name=l238 sig_type=std_logic lab=Q3}
-C {lab_pin.sym} 920 3840 0 0 {name=l239 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 960 3870 0 1 {name=l240 sig_type=std_logic lab=Q2}
-C {lab_pin.sym} 960 3840 0 1 {name=l241 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 1000 3830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 3840 0 0 {name=M32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 3810 0 1 {name=l242 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1340 3840 0 0 {name=l243 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1380 3870 0 1 {name=l244 sig_type=std_logic lab=Q3}
-C {lab_pin.sym} 1380 3840 0 1 {name=l245 sig_type=std_logic lab=VDDA}
-T {Iref/4 stack, sets the preset point near 19 MHz} 1420 3830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 4040 0 0 {name=M34 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 4010 0 1 {name=l246 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 80 4040 0 0 {name=l247 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 120 4070 0 1 {name=l248 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 120 4040 0 1 {name=l249 sig_type=std_logic lab=VSSA}
-T {TAIL UNIT replica on VPRE} 160 4030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 4040 0 0 {name=M41 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 4010 0 1 {name=l250 sig_type=std_logic lab=D}
-C {lab_pin.sym} 500 4040 0 0 {name=l251 sig_type=std_logic lab=D}
-C {lab_pin.sym} 540 4070 0 1 {name=l252 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 540 4040 0 1 {name=l253 sig_type=std_logic lab=VSSA}
-T {matches XM40} 580 4030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 4040 0 0 {name=M35 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 4010 0 1 {name=l254 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 4040 0 0 {name=l255 sig_type=std_logic lab=D}
-C {lab_pin.sym} 960 4070 0 1 {name=l256 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 960 4040 0 1 {name=l257 sig_type=std_logic lab=VSSA}
-T {follower, sources the preset charge} 1000 4030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4040 0 0 {name=M36 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4010 0 1 {name=l258 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 1340 4040 0 0 {name=l259 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1380 4070 0 1 {name=l260 sig_type=std_logic lab=K2}
-C {lab_pin.sym} 1380 4040 0 1 {name=l261 sig_type=std_logic lab=VSSA}
-T {follower sink, matches XM27} 1420 4030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 4240 0 0 {name=M62 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 4210 0 1 {name=l262 sig_type=std_logic lab=K2}
-C {lab_pin.sym} 80 4240 0 0 {name=l263 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 120 4270 0 1 {name=l264 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 120 4240 0 1 {name=l265 sig_type=std_logic lab=VSSA}
-T {follower sink, matches XM61} 160 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 4240 0 0 {name=R3 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 4210 0 0 {name=l266 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 520 4270 0 0 {name=l267 sig_type=std_logic lab=D}
-C {lab_pin.sym} 500 4240 0 0 {name=l268 sig_type=std_logic lab=VSSA}
-T {no DC current, sets loop gain} 580 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 4240 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 940 4210 0 0 {name=l269 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 940 4270 0 0 {name=l270 sig_type=std_logic lab=VSSA}
-T {2 pF, keeps the unloaded loop stable} 1000 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4240 0 0 {name=M37 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4210 0 1 {name=l271 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1340 4240 0 0 {name=l272 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1380 4270 0 1 {name=l273 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1380 4240 0 1 {name=l274 sig_type=std_logic lab=VSSA}
-T {follower off} 1420 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 4440 0 0 {name=M38 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 4410 0 1 {name=l275 sig_type=std_logic lab=DR}
-C {lab_pin.sym} 80 4440 0 0 {name=l276 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 120 4470 0 1 {name=l277 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 120 4440 0 1 {name=l278 sig_type=std_logic lab=VSSA}
-T {follower off} 160 4430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 4440 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 4410 0 1 {name=l279 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 500 4440 0 0 {name=l280 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 540 4470 0 1 {name=l281 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 540 4440 0 1 {name=l282 sig_type=std_logic lab=VSSA}
-T {VPRE to VSSA} 580 4430 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -300 30 0 0 {name=p1 lab=VSSA}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=PD}
 C {opin.sym} -300 90 0 0 {name=p3 lab=NB}
 C {opin.sym} -300 120 0 0 {name=p4 lab=PB}
 C {opin.sym} -300 150 0 0 {name=p5 lab=VCM}
-C {opin.sym} -300 180 0 0 {name=p6 lab=VPRE}

@@ -20,7 +20,12 @@ ASEQ [D_CLK D_RST D_ERR] [D_PRESET D_ARM D_READY] uq_seq_cosim
 ADAC [D_PRESET D_ARM D_READY] [PRESET_OUT ARM_OUT READY_OUT] uq_dac
 XPRESETO PRESET_OUT PRESET VDDD VSSD uq_buf2
 XARMO ARM_OUT PFD_ARM VDDD VSSD uq_buf2
-XREADYO READY_OUT READY VDDD VSSD uq_buf2
+
+* READY GATE
+* PD_N and LOS hold READY low in the output stage itself, because the bridge
+* output is undefined while VDDD ramps with the sequencer in reset.
+XREADYG READY_OUT PD_N LOS_B READY_N VDDD VSSD uq_nand3
+XREADYO READY_N READY VDDD VSSD uq_inv
 
 * Bridge thresholds and swing follow {vddd}. The sequencer's logic delay is in
 * the bridges: 50 ps in, 100 ps edges out, about one gate of the routed netlist.

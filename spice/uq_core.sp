@@ -8,7 +8,8 @@ XPDA PD_N PD VDDA VSSA uq_inv
 XPDD PD_N PD_D VDDD VSSD uq_inv
 
 * REFERENCE
-XBIAS VDDA VSSA PD NB PB VCM VPRE uq_bias
+XBIAS VDDA VSSA PD NB PB VCM uq_bias
+XPRESET VDDA VSSA PD NB PB VPRE uq_preset
 
 * INPUT COUPLING
 * INB is biased from VCM through two RC sections. A single Rb to VCM carried the

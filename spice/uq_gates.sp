@@ -10,6 +10,16 @@ XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
 .ends
 
+* READY output gate: low unless all three inputs are high
+.subckt uq_nand3 A B C Y VDD VSS
+XMN1 Y A mid1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three-high stack at three times the inverter width
+XMN2 mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three-high stack at three times the inverter width
+XMN3 mid2 C VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three-high stack at three times the inverter width
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+XMP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+.ends
+
 * two inverters, the buffer on every logic net that crosses into or out of the sequencer
 .subckt uq_buf2 A Y VDD VSS
 X1 A mid VDD VSS uq_inv

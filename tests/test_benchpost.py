@@ -35,3 +35,29 @@ def test_correction_needs_an_error_to_measure():
     table = acquisition(0.3, 2.0)
     with pytest.raises(SystemExit, match="no acquisition cycle"):
         benchpost.correction_per_cycle(table, FREQ, 0.0, table["time"][-1])
+
+
+# READY WHILE POWERED DOWN
+
+def powerdown_trace(glitch_at):
+    t = np.linspace(0, 1e-6, 1001)
+    vddd = np.clip(t / 0.2e-6, 0, 1) * 1.8
+    pd_n = np.where(t > 0.5e-6, 1.8, 0.0)
+    ready = np.where(np.abs(t - glitch_at) < 2e-9, 0.4, 0.001 * vddd)
+    return {"time": t, "v(vddd)": vddd, "v(pd_n)": pd_n, "v(ready)": ready}
+
+
+@pytest.mark.parametrize("glitch_at, percent", [(0.1e-6, 0.4 / 0.9 * 100), (0.4e-6, 0.4 / 1.8 * 100)])
+def test_ready_glitch_in_powerdown_is_seen(glitch_at, percent):
+    assert benchpost.ready_in_powerdown(powerdown_trace(glitch_at), 1.8) == pytest.approx(percent, rel=0.03)
+
+
+def test_ready_after_wake_is_not_counted():
+    assert benchpost.ready_in_powerdown(powerdown_trace(0.8e-6), 1.8) == pytest.approx(0.1, rel=0.02)
+
+
+def test_ready_needs_a_powerdown_window():
+    table = powerdown_trace(0.8e-6)
+    table["v(pd_n)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(SystemExit, match="PD_N low"):
+        benchpost.ready_in_powerdown(table, 1.8)

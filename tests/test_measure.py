@@ -25,6 +25,34 @@ def test_fit_recovers_amplitude_and_phase():
     assert fit.offset == pytest.approx(1.1, abs=1e-4)
 
 
+@pytest.mark.parametrize("slope", [80e-3 / (4 / FREQ), -80e-3 / (4 / FREQ)])
+def test_fit_follows_a_ramping_level(slope):
+    # 23 mV riding an 80 mV ramp over 4 cycles, as T4 does at release at ss, 30 MHz
+    t = np.linspace(0, 4 / FREQ, 2000)
+    y = sine(t, 0.023, 127.7) + slope * t
+    fit = measure.fit_sine(t, y, FREQ, start=0.0)
+    assert fit.phase_deg == pytest.approx(-127.7, abs=0.05)
+    assert fit.amplitude == pytest.approx(0.023, rel=1e-3)
+    assert fit.drift == pytest.approx(slope * 4 / FREQ, rel=1e-3)
+    constant = measure.fit_sine(t, y, FREQ, start=0.0, drift=0)
+    assert abs(constant.phase_deg + 127.7) > 5.0
+
+
+def test_one_cycle_fit_follows_a_bending_level():
+    # one cycle before release, with the level still settling exponentially
+    t = np.linspace(0, 1 / FREQ, 800)
+    y = sine(t, 0.023, 85.0) - 0.05 * np.exp(-t / (0.6 / FREQ))
+    fit = measure.fit_sine(t, y, FREQ, start=0.0, drift=2)
+    assert fit.phase_deg == pytest.approx(-85.0, abs=1.0)
+    assert abs(measure.fit_sine(t, y, FREQ, start=0.0, drift=0).phase_deg + 85.0) > 5.0
+
+
+def test_fit_refuses_an_unknown_drift():
+    t = np.linspace(0, 2 / FREQ, 400)
+    with pytest.raises(MeasurementError, match="drift"):
+        measure.fit_sine(t, sine(t, 0.05, 0.0), FREQ, start=0.0, drift=3)
+
+
 def test_fit_uses_whole_cycles_only():
     t = np.linspace(0, 5.5 / FREQ, 4000)
     y = sine(t, 0.05, 0.0) + np.where(t > 5 / FREQ, 0.2, 0.0)

@@ -28,10 +28,10 @@ def emit(name, value, unit_scale=1.0):
     print(f"{name} = {value:.6g}")
 
 
-def tap_fits(table, freq, start, stop):
+def tap_fits(table, freq, start, stop, drift=1):
     t = table["time"]
-    reference = measure.fit_sine(t, table[REFERENCE], freq, start, stop)
-    taps = {pin: measure.fit_sine(t, table[TAPS[pin - 1]], freq, start, stop) for pin in (1, 2, 3, 4)}
+    reference = measure.fit_sine(t, table[REFERENCE], freq, start, stop, drift)
+    taps = {pin: measure.fit_sine(t, table[TAPS[pin - 1]], freq, start, stop, drift) for pin in (1, 2, 3, 4)}
     return reference, taps
 
 
@@ -39,7 +39,8 @@ def release_lag(table, freq, vddd, after):
     """Chain lag at PRESET release, counted without the four inversions (0 to 720 degrees)."""
     t = table["time"]
     release = measure.crossing(t, table["v(xdut.preset)"], vddd / 2, rising=False, after=after)
-    reference, taps = tap_fits(table, freq, release - 4 / freq, release)
+    # one cycle, because the DC levels still settle while VCTRL is preset
+    reference, taps = tap_fits(table, freq, release - 1 / freq, release, drift=2)
     chain = [reference, taps[3], taps[2], taps[1], taps[4]]  # T0 T1 T2 T3 T4
     stages = [(measure.lag_deg(a, b) - 180.0) % 360.0 for a, b in zip(chain, chain[1:])]
     held = np.interp(release, t, table["v(xdut.xcore.vpre)"] - table["v(xdut.vctrl)"])
@@ -52,13 +53,26 @@ def correction_per_cycle(table, freq, start, stop):
     errors = []
     for cycle in range(int((stop - start) * freq) - 1):
         begin = start + cycle / freq
-        reference = measure.fit_sine(t, table[REFERENCE], freq, begin, begin + 1 / freq)
-        back = measure.fit_sine(t, table["v(tap4)"], freq, begin, begin + 1 / freq)
+        reference = measure.fit_sine(t, table[REFERENCE], freq, begin, begin + 1 / freq, drift=2)
+        back = measure.fit_sine(t, table["v(tap4)"], freq, begin, begin + 1 / freq, drift=2)
         errors.append(measure.wrap180(measure.lag_deg(reference, back)))
     ratios = [later / now for now, later in zip(errors, errors[1:]) if abs(now) > 10.0]
     if not ratios:
         raise SystemExit("benchpost: no acquisition cycle with more than 10 degrees of error")
     return 1.0 - float(np.median(ratios))
+
+
+def ready_in_powerdown(table, vddd):
+    """Highest READY level while PD_N is low, in percent of VDDD at that instant.
+
+    Samples with VDDD under a tenth of its final value are left out, because no
+    gate switches there and the ratio means nothing.
+    """
+    supply = table["v(vddd)"]
+    low = (table["v(pd_n)"] < 0.1 * vddd) & (supply > 0.1 * vddd)
+    if low.sum() < 3:
+        raise SystemExit("benchpost: too few samples with PD_N low")
+    return float(np.max(100 * table["v(ready)"][low] / supply[low]))
 
 
 def emit_taps(figures, taps):
@@ -82,7 +96,7 @@ def supply_power(table, vdd, vddd, start, stop):
 
 def lock():
     folder, freq, vdd, vddd = corner()
-    table = read_wrdata(folder / "lock.txt", ["time", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
+    table = read_wrdata(folder / "lock.txt", ["time", "v(vddd)", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
     t = table["time"]
 
     wake = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
@@ -101,12 +115,14 @@ def lock():
     emit("correction_per_cycle", correction_per_cycle(table, freq, release, ready))
     emit("release_vpre_error_mv", held, 1e3)
     emit_taps(figures, taps)
+    emit("t0_drift_mv", abs(reference.drift), 1e3)
+    emit("ready_pd_pct", ready_in_powerdown(table, vddd))
     emit("power_mw", supply_power(table, vdd, vddd, start, t[-1]), 1e3)
 
 
 def wake():
     folder, freq, vdd, vddd = corner()
-    table = read_wrdata(folder / "wake.txt", ["time", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
+    table = read_wrdata(folder / "wake.txt", ["time", "v(vddd)", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
     t = table["time"]
 
     first = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
@@ -127,6 +143,7 @@ def wake():
     figures = measure.tap_figures(reference, taps)
 
     emit("ipd_ua", np.mean(current), 1e6)
+    emit("ready_pd_pct", ready_in_powerdown(table, vddd))
     emit("ready_us", ready - wake_edge, 1e6)
     emit("release_lag_deg", lag)
     emit("release_vpre_error_mv", held, 1e3)

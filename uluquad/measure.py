@@ -20,8 +20,9 @@ class MeasurementError(RuntimeError):
 class Sine:
     amplitude: float
     phase_deg: float  # y = offset + amplitude * cos(2 pi f t + phase)
-    offset: float
+    offset: float  # level at the middle of the window
     residual: float  # rms misfit over amplitude
+    drift: float = 0.0  # change of the level from the start to the end of the window
 
 
 def whole_cycles(t, freq, start, stop=None):
@@ -35,21 +36,33 @@ def whole_cycles(t, freq, start, stop=None):
     return start, start + cycles / freq, cycles
 
 
-def fit_sine(t, y, freq, start, stop=None):
-    """Least-squares sine at the known frequency over whole cycles from start."""
+def fit_sine(t, y, freq, start, stop=None, drift=1):
+    """Least-squares sine at the known frequency over whole cycles from start.
+
+    The level under the sine is a polynomial of degree drift in time (0 holds it
+    constant, 1 lets it ramp, 2 lets it bend), so that a settling DC level does
+    not leak into the phase.
+    """
+    if drift not in (0, 1, 2):
+        raise MeasurementError(f"drift degree {drift} is not 0, 1 or 2")
     begin, end, cycles = whole_cycles(t, freq, start, stop)
     grid = np.linspace(begin, end, cycles * POINTS_PER_CYCLE, endpoint=False)
     samples = np.interp(grid, t, y)
     omega = 2 * np.pi * freq
-    basis = np.column_stack([np.cos(omega * grid), np.sin(omega * grid), np.ones_like(grid)])
-    (a, b, c), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    span = (grid - (begin + end) / 2) / (end - begin)  # -0.5 to 0.5 over the window
+    columns = [np.cos(omega * grid), np.sin(omega * grid)] + [span ** power for power in range(drift + 1)]
+    basis = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    a, b = coefficients[:2]
     amplitude = float(np.hypot(a, b))
     if amplitude <= 0:
         raise MeasurementError("no sine found: zero amplitude")
     # a cos + b sin = A cos(wt + phi) with phi = atan2(-b, a)
     phase = float(np.degrees(np.arctan2(-b, a)))
-    misfit = samples - basis @ np.array([a, b, c])
-    return Sine(amplitude, phase, float(c), float(np.sqrt(np.mean(misfit ** 2)) / amplitude))
+    misfit = samples - basis @ coefficients
+    level = coefficients[2:]
+    change = float(level[1]) if drift >= 1 else 0.0
+    return Sine(amplitude, phase, float(level[0]), float(np.sqrt(np.mean(misfit ** 2)) / amplitude), change)
 
 
 def lag_deg(reference, signal):

@@ -1,0 +1,53 @@
+.subckt uq_preset VDDA VSSA PD NB PB VPRE
+
+* LEVEL STRING
+* A copy of the VCM branch at half its current, with Rd on top, so that the
+* replica sees the sections' input level and VR sits Iref times Rd above it.
+XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
+XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=9.2 mult=1 $ Rd, about 60 mV, sets gm = Is / (4 Iref Rd)
+XRS VIN VS VSSA sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ twice the VCM resistor at half the current
+XMD VS VS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCM diode density
+
+* REPLICA LOAD OTAS
+* Four of the section's own load OTA in unity feedback on VSERVO, with Is pushed
+* into their joined outputs, which then sit Is/4gm above VIN and meet VR at the
+* target gm. Four copies halve the replica offset against the 60 mV step.
+* Pushing rather than pulling makes a starved or over-driven replica read as
+* too much gm, so the servo has no second resting point at the rail.
+XREP1 VIN Y Y VSERVO NB VDDA VSSA uq_ota
+XREP2 VIN Y Y VSERVO NB VDDA VSSA uq_ota
+XREP3 VIN Y Y VSERVO NB VDDA VSSA uq_ota
+XREP4 VIN Y Y VSERVO NB VDDA VSSA uq_ota
+XIS Y PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Is = 4 Iref, four PB units
+
+* SERVO AMPLIFIER
+XA1 MA VR SA VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ large pair for offset
+XA2 Z Y SB VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, Y inverting at Z
+XRA SA TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 1 MHz
+XRB SB TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ matched half
+XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, same density as the output stage
+XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched half
+XA5 TA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, Iref
+XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two mirror units, balanced at Iref
+XO2 VSERVO NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit sink
+XCC ZC VSERVO sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 $ Miller, 2.5 pF: the replicas give the loop a gain near 0.7
+XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the feedforward zero, above 1/gm of XO1
+
+* PRESET BUFFER
+* Unity gain from VSERVO to VPRE, so that the 10 pF loop capacitor, which can
+* sit at either rail, never pulls on the servo. PMOS pair for inputs near 0.5 V.
+XB1 BD VSERVO BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ pair, 70 uA a side, wide so the tail keeps its headroom at ss cold
+XB2 VPRE VPRE BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ matched half
+XB3 BD BD VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror
+XB4 VPRE BD VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, sinks up to 140 uA
+XB5 BT PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=56 L=2 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 $ fourteen PB units, 10 pF in 0.2 us from either rail
+XCB VPRE VSSA sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 $ 1 pF, keeps the unloaded follower stable
+
+* POWER-DOWN
+XPI PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, long for leakage
+XNI PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+XPZ Z PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output stage off
+XNS VSERVO PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ servo starts from VSSA
+XNV VPRE PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VPRE to VSSA
+
+.ends uq_preset
