@@ -27,7 +27,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-.PHONY: all setup netlist rtl build lock wake psr mc stab start test signoff pending clean check-args
+.PHONY: all setup netlist rtl build lock wake psr mc preset stab start crossings test signoff pending clean check-args
 
 build: setup netlist rtl
 
@@ -53,12 +53,29 @@ check-args: setup
 
 TEMP_AT = $(if $(strip $(TEMP)),--at temp=$(TEMP))
 
-lock wake psr mc: build check-args
+lock wake psr mc preset: build check-args
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $(TEMP_AT) --schematic
 
 # stab and start cover 12 to 30 MHz in one run, so they take no FREQ
 stab start: build check-args
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT) --schematic
+
+# CROSSINGS
+# Runs outside the sign-off: slow process hot and fast process cold with the
+# passives at the sign-off corner's extreme, and VDDA and VDDD 0.18 V apart.
+CROSSINGS := "ss --at temp=85" "ff --at temp=-40" "ss --at vddd=1.89" "ff --at vddd=1.71"
+
+crossings: build
+	@mkdir -p build/crossings
+	@for case in $(CROSSINGS); do \
+	  for bench in preset lock; do \
+	    for freq in 12e6 30e6; do \
+	      out=build/crossings/$$bench-$$(echo $$case $$freq | tr -c 'a-z0-9.' '_'); \
+	      echo "== $$bench --corner $$case --at freq=$$freq"; \
+	      signoff sim $(CONFIG) $$bench --corner $$case --at freq=$$freq --schematic --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
+	    done; \
+	  done; \
+	done
 
 # TESTS
 test: setup

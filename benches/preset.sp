@@ -38,6 +38,8 @@ let servo_error = v(xcore.xpreset.y) - v(xcore.xpreset.vr)
 print v(vctrl) v(xcore.vpre) v(xcore.xpreset.vservo) v(xcore.vcm) servo_error
 let vp = v(vctrl)
 echo "preset_vctrl_v = $&vp"
+let vb = 1e3*(v(vctrl) - v(xcore.xpreset.vservo))
+echo "preset_buffer_offset_mv = $&vb"
 set f_hz = "$&f_if"
 ac lin 1 $f_hz $f_hz
 .include $ROOT/benches/chain_lag.ctl

@@ -1,52 +1,113 @@
-uq_bias start-up from supply ramps and power-down cycles
+uq_bias start-up inside the core from supply ramps, supply order and power-down cycles
 
-* SUPPLY AND POWER-DOWN
-* Slow ramp with PD low, fast ramp after 10 us off, then two 2 us power-down pulses.
-vdda vdda 0 pwl 0 0 100u {vdd} 110u {vdd} 110.1u 0 120u 0 120.1u {vdd}
-vpd pd 0 pwl 0 0 130u 0 130.002u {vdd} 132u {vdd} 132.002u 0 140u 0 140.002u {vdd} 142u {vdd} 142.002u 0
-xbias vdda 0 pd nb pb vcm vpre uq_bias
+.include $ROOT/spice/uq_gates.sp
+.include $ROOT/spice/uq_section.sp
+.include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_preset.sp
+.include $ROOT/spice/uq_core.sp
 
-* LOADS
-xcl vcm 0 sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1
-xn1 vdda nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 vdda nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 vdda nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1 0 pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 0 pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt1 vdda vpre 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* SUPPLIES
+* VDDD first, then a 100 us VDDA ramp with PD_N high; VDDA off and a 1 us ramp;
+* VDDD off, then back while VDDA is up; two 2 us PD_N pulses.
+VDDA vdda 0 dc {vdd} pwl(0 0 5u 0 105u {vdd} 115u {vdd} 115.1u 0 125u 0 126u {vdd})
+VDDD vddd 0 dc {vddd} pwl(0 0 1u {vddd} 140u {vddd} 140.1u 0 150u 0 150.2u {vddd})
+
+* PD_N FOLLOWS VDDD, WITH TWO PULSES
+VPD pd_src 0 dc {vddd} pwl(0 0 1u {vddd} 140u {vddd} 140.1u 0 150u 0 150.2u {vddd} 165u {vddd} 165.1u 0 167u 0 167.1u {vddd} 177u {vddd} 177.1u 0 179u 0 179.1u {vddd})
+RPD pd_src pd_n 100
+
+* SEQUENCER IN RESET
+RPRESET vddd preset 100
+RARM arm 0 100
+
+* IF HELD AT ITS SOURCE LEVEL
+VIF if_src 0 dc 0.9
+RIF if_src if_in 1k
+
+* MIXER LOADS
+CT1 tap1 0 100f
+CT2 tap2 0 100f
+CT3 tap3 0 100f
+CT4 tap4 0 100f
+
+XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err vctrl vdda 0 vddd 0 uq_core
 
 * REFERENCE CURRENT PROBE
-xpm pm pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrm pm rm 0 sky130_fd_pr__res_high_po_0p35 L=18 mult=1
-vim rm 0 0
+* A PB unit copies Iref into a short to ground.
+XPM probe xcore.pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIM probe 0 0.6
+
+.options klu
+.nodeset v(xcore.nb)=0.6
 
 .control
 set num_threads=1
-save i(vim)
-tran 10n 160u
+save i(vim) v(vdda) v(vddd) v(pd_n)
 
-let iref=i(vim)
-let i1=-1
-let i2=-1
-let i3=-1
-let i4=-1
-let iop=-1
-meas tran i1 avg iref from=104u to=105u
-meas tran i2 avg iref from=124u to=125u
-meas tran i3 avg iref from=136u to=137u
-meas tran i4 avg iref from=146u to=147u
-meas tran iop avg iref from=158u to=160u
-if i1 <= 0 or i2 <= 0 or i3 <= 0 or i4 <= 0 or iop <= 0
-  echo "reference current not measured"
+* FORCED START
+* The operating point at full supply, steered onto the running state.
+op
+let iop = i(vim)
+let iop_ua = iop*1e6
+echo "iref_op_ua = $&iop_ua"
+if iop < 1u
+  echo "forced start found no reference current"
   quit 1
 end
-let r1=i1/iop
-let r2=i2/iop
-let r3=i3/iop
-let r4=i4/iop
-echo "iref_ratio = $&r1"
-echo "iref_ratio = $&r2"
-echo "iref_ratio = $&r3"
-echo "iref_ratio = $&r4"
+set iop_value = "$&iop"
+destroy all
+
+tran 20n 190u
+let iop = $iop_value
+let iref = i(vim)
+let i1 = -1
+let i2 = -1
+let i3 = -1
+let i4 = -1
+let i5 = -1
+meas tran i1 avg iref from=112u to=114u
+meas tran i2 avg iref from=136u to=138u
+meas tran i3 avg iref from=160u to=162u
+meas tran i4 avg iref from=173u to=175u
+meas tran i5 avg iref from=186u to=188u
+let r = vector(5)
+let r[0] = i1/iop
+let r[1] = i2/iop
+let r[2] = i3/iop
+let r[3] = i4/iop
+let r[4] = i5/iop
+let k = 0
+while k lt 5
+  let x = r[k]
+  echo "iref_ratio = $&x"
+  let k = k + 1
+end
+
+* START TIME
+* From each enabling edge to the last entry into a 5% band around the forced start.
+let band = abs(iref/iop - 1)
+let ts = vector(4)
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+meas tran t1 when band=0.05 cross=last from=115.1u to=135u
+meas tran t2 when band=0.05 cross=last from=150.2u to=164u
+meas tran t3 when band=0.05 cross=last from=167.1u to=176u
+meas tran t4 when band=0.05 cross=last from=179.1u to=189u
+if t1 < 0 or t2 < 0 or t3 < 0 or t4 < 0
+  echo "a start-up never entered the 5% band"
+  quit 1
+end
+let ts[0] = (t1 - 125u)*1e6
+let ts[1] = (t2 - 150.2u)*1e6
+let ts[2] = (t3 - 167.1u)*1e6
+let ts[3] = (t4 - 179.1u)*1e6
+let k = 0
+while k lt 4
+  let x = ts[k]
+  echo "start_us = $&x"
+  let k = k + 1
+end
 .endc
 .end

@@ -25,7 +25,7 @@ XARMO ARM_OUT PFD_ARM VDDD VSSD uq_buf2
 * PD_N and LOS hold READY low in the output stage itself, because the bridge
 * output is undefined while VDDD ramps with the sequencer in reset.
 XREADYG READY_OUT PD_N LOS_B READY_N VDDD VSSD uq_nand3
-XREADYO READY_N READY VDDD VSSD uq_inv
+XREADYO READY_N READY VDDD VSSD uq_inv_low
 
 * Bridge thresholds and swing follow {vddd}. The sequencer's logic delay is in
 * the bridges: 50 ps in, 100 ps edges out, about one gate of the routed netlist.

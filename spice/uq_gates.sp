@@ -31,3 +31,10 @@ X2 mid Y VDD VSS uq_inv
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt, passes 1.1 V from a 1.71 V gate
 XMP A EN_B B VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries most of the precharge at VCM
 .ends
+
+* READY output stage, low from the first tenths of a volt of a VDDD ramp
+.subckt uq_inv_low A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-Vt and wide, beats the ramp coupling near 0.3 V
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
+XRL Y VSS VSS sky130_fd_pr__res_high_po_0p35 L=220 mult=1 $ 200 kohm, holds the pin below 0.4 V of VDDD where no gate conducts
+.ends

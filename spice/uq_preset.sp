@@ -4,7 +4,7 @@
 * A copy of the VCM branch at half its current, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
-XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=9.2 mult=1 $ Rd, about 60 mV, sets gm = Is / (4 Iref Rd)
+XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=8.6 mult=1 $ Rd, about 60 mV, sets gm = Is / (4 Iref Rd)
 XRS VIN VS VSSA sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ twice the VCM resistor at half the current
 XMD VS VS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCM diode density
 
@@ -38,8 +38,8 @@ XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the f
 * sit at either rail, never pulls on the servo. PMOS pair for inputs near 0.5 V.
 XB1 BD VSERVO BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ pair, 70 uA a side, wide so the tail keeps its headroom at ss cold
 XB2 VPRE VPRE BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ matched half
-XB3 BD BD VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror
-XB4 VPRE BD VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, sinks up to 140 uA
+XB3 BD BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ mirror, low-Vt so its diode sits near VPRE and the offset stays small
+XB4 VPRE BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched half, sinks up to 140 uA
 XB5 BT PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=56 L=2 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 $ fourteen PB units, 10 pF in 0.2 us from either rail
 XCB VPRE VSSA sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 $ 1 pF, keeps the unloaded follower stable
 
