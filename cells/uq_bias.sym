@@ -26,5 +26,8 @@ T {PB} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VCM dir=out}
 T {VCM} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VCMOK dir=out}
+T {VCMOK} -75 54 0 0 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.3 0.3 {}
 T {@name} -60 85 0 0 0.2 0.2 {}

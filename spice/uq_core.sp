@@ -8,7 +8,7 @@ XPDA PD_N PD VDDA VSSA uq_inv
 XPDD PD_N PD_D VDDD VSSD uq_inv
 
 * REFERENCE
-XBIAS VDDA VSSA PD NB PB VCM uq_bias
+XBIAS VDDA VSSA PD NB PB VCM VCMOK uq_bias
 XPRESET VDDA VSSA PD NB PB VPRE uq_preset
 
 * INPUT COUPLING
@@ -35,7 +35,14 @@ XZBACK TAP4 BACK_RAW PD VDDA VDDD VSSA VSSD uq_zcd
 XREFB REF_RAW REF_CLK VDDD VSSD uq_buf2
 XBACKB BACK_RAW BACK_SPARE VDDD VSSD uq_buf2
 XBACKL BACK_RAW BACK_LOAD VDDD VSSD uq_inv $ matches the uq_los input on REF
-XLOS REF_RAW PD_D LOS VDDD VSSD uq_los
+XLOS REF_RAW PD_D LOS_RAW VDDD VSSD uq_los
+
+* SEQUENCER HOLD
+* LOS also stands while VCM is still on its way, so the 12 PRESET cycles start
+* with VCM within 10 mV of its target.
+XVOK VCMOK VCMOK_D VDDD VSSD uq_buf2
+XLOSB LOS_RAW LOS_RB VDDD VSSD uq_inv
+XLOSG LOS_RB VCMOK_D LOS VDDD VSSD uq_nand2
 
 * LOOP
 XPFD REF_RAW BACK_RAW PFD_ARM UP UPB DN DNB LOCK_ERR VDDD VSSD uq_pfd

@@ -61,3 +61,11 @@ def test_ready_needs_a_powerdown_window():
     table["v(pd_n)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(SystemExit, match="PD_N low"):
         benchpost.ready_in_powerdown(table, 1.8)
+
+
+def test_ready_that_stays_high_after_pd_n_falls_is_seen():
+    table = powerdown_trace(0.8e-6)
+    t = table["time"]
+    table["v(pd_n)"] = np.where((t > 0.3e-6) & (t < 0.6e-6), 1.8, 0.0)
+    table["v(ready)"] = np.where((t > 0.3e-6) & (t < 0.65e-6), 1.8, 0.0)
+    assert benchpost.ready_in_powerdown(table, 1.8) == pytest.approx(100.0)

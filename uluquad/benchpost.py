@@ -62,17 +62,24 @@ def correction_per_cycle(table, freq, start, stop):
     return 1.0 - float(np.median(ratios))
 
 
-def ready_in_powerdown(table, vddd):
+def ready_in_powerdown(table, vddd, settle=1e-9):
     """Highest READY level while PD_N is low, in percent of VDDD at that instant.
 
     Samples with VDDD under a tenth of its final value are left out, because no
-    gate switches there and the ratio means nothing.
+    gate switches there and the ratio means nothing, and so is the first
+    nanosecond after PD_N falls, which the two output gates need.
     """
+    t = table["time"]
     supply = table["v(vddd)"]
-    low = (table["v(pd_n)"] < 0.1 * vddd) & (supply > 0.1 * vddd)
-    if low.sum() < 3:
+    low = table["v(pd_n)"] < 0.1 * vddd
+    starts = np.nonzero(low & ~np.concatenate(([False], low[:-1])))[0]
+    begun = np.full(len(t), np.inf)
+    begun[starts] = t[starts]
+    begun = np.maximum.accumulate(np.where(np.isinf(begun), -np.inf, begun))
+    counted = low & (supply > 0.1 * vddd) & (t - begun >= settle)
+    if counted.sum() < 3:
         raise SystemExit("benchpost: too few samples with PD_N low")
-    return float(np.max(100 * table["v(ready)"][low] / supply[low]))
+    return float(np.max(100 * table["v(ready)"][counted] / supply[counted]))
 
 
 def emit_taps(figures, taps):
@@ -94,9 +101,9 @@ def supply_power(table, vdd, vddd, start, stop):
     return measure.mean_power(t, [(vdd, -table["i(vdda)"]), (vddd, -table["i(vddd)"])], start, stop)
 
 
-def lock():
+def lock(name="lock"):
     folder, freq, vdd, vddd = corner()
-    table = read_wrdata(folder / "lock.txt", ["time", "v(vddd)", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
+    table = read_wrdata(folder / f"{name}.txt", ["time", "v(vddd)", "v(pd_n)", "v(ready)", REFERENCE, *TAPS])
     t = table["time"]
 
     wake = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
@@ -151,6 +158,53 @@ def wake():
     emit("phase_error_deg", figures.phase_error_deg)
 
 
+def kick():
+    lock("kick")
+
+
+def ramp():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "ramp.txt", ["time", "v(vddd)", "v(ready)", REFERENCE, *TAPS])
+    t = table["time"]
+
+    supplied = measure.crossing(t, table["v(vddd)"], 0.99 * vddd, rising=True)
+    lag, held = release_lag(table, freq, vddd, 0.0)
+    ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True)
+    start = t[-1] - CYCLES / freq
+    if start < ready:
+        raise SystemExit(f"benchpost: READY at {ready * 1e6:.3f} us leaves under {CYCLES} cycles")
+    reference, taps = tap_fits(table, freq, start, t[-1])
+    figures = measure.tap_figures(reference, taps)
+
+    emit("ready_after_ramp_us", ready - supplied, 1e6)
+    emit("release_lag_deg", lag)
+    emit_taps(figures, taps)
+
+
+def ifgap():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "ifgap.txt", ["time", "v(gap)", "v(ready)", REFERENCE, *TAPS])
+    t = table["time"]
+
+    lost = measure.crossing(t, table["v(gap)"], 0.5, rising=True)
+    back = measure.crossing(t, table["v(gap)"], 0.5, rising=False, after=lost)
+    if measure.crossing(t, table["v(ready)"], vddd / 2, rising=True) > lost:
+        raise SystemExit("benchpost: no lock before the IF was stopped")
+    fall = measure.crossing(t, table["v(ready)"], vddd / 2, rising=False, after=lost)
+    relock = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=fall)
+    if relock < back:
+        raise SystemExit("benchpost: READY rose again while the IF was stopped")
+    start = t[-1] - CYCLES / freq
+    if start < relock:
+        raise SystemExit(f"benchpost: relock at {relock * 1e6:.3f} us leaves under {CYCLES} cycles")
+    reference, taps = tap_fits(table, freq, start, t[-1])
+    figures = measure.tap_figures(reference, taps)
+
+    emit("ready_fall_ns", fall - lost, 1e9)
+    emit("relock_us", relock - back, 1e6)
+    emit_taps(figures, taps)
+
+
 def mc():
     folder, freq, vdd, vddd = corner()
     table = read_wrdata(folder / "mc.txt", ["time", "v(xcore.t0)", *TAPS, "v(lock_err)", "v(ref_clk)"])
@@ -171,7 +225,7 @@ def mc():
 
 
 def main(argv):
-    benches = {"lock": lock, "wake": wake, "mc": mc}
+    benches = {"lock": lock, "wake": wake, "mc": mc, "kick": kick, "ramp": ramp, "ifgap": ifgap}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit("usage: python3 -m uluquad.benchpost " + "|".join(benches))
     benches[argv[1]]()

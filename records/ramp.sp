@@ -1,0 +1,46 @@
+uluquad lock from a 100 us supply ramp with PD_N high
+
+.include $ROOT/spice/uq_gates.sp
+.include $ROOT/spice/uq_section.sp
+.include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_preset.sp
+.include $ROOT/spice/uq_core.sp
+.include $ROOT/spice/uluquad.sp
+.model uq_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/uq_seq.vvp"]
+
+.param f_if = {freq}
+.param t_ramp = 100u
+.param t_stop = {t_ramp + 6u + 12/f_if}
+
+* SUPPLIES
+* Both supplies ramp together over 100 us, and PD_N is tied to VDDD through the
+* ramp, so the wake-up comes from the supplies alone.
+VDDA vdda 0 pwl(0 0 {t_ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {t_ramp} {vddd})
+RPD vddd pd_n 100
+
+* IF SOURCE, 100 MVPP FROM 1 KOHM
+VIF if_src 0 sin(0.9 0.05 {f_if})
+RIF if_src if_in 1k
+
+* MIXER LOADS
+CT1 tap1 0 100f
+CT2 tap2 0 100f
+CT3 tap3 0 100f
+CT4 tap4 0 100f
+
+XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
+
+.options klu
+.tran {1/(f_if*200)} {t_stop} 0 {1/(f_if*200)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+run
+wrdata ramp.txt v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+.endc
+.end
