@@ -25,6 +25,21 @@ Reference and pump
 - **VPRE 5 to 8 mV low.** The replica TAIL UNIT sat at a Vds of 1.4 V. A diode-connected device in series brings its Vds to about its Vgs.
 - **Preset multiple of 1.2 Iref per TAIL UNIT.** VPRE came out at 0.73 V at tt against a 20 MHz lock point of 0.63 V, which put the preset point near 40 MHz. The preset current is now Iref/4 per TAIL UNIT, from a stack of four PB units.
 
+Preset
+------
+
+- **Preset at the edge of the capture range.** A fixed fraction of Iref in a standard-Vt replica tail put the chain lag at the preset point between 194 and 537 degrees. The preset is now a servo that sets four replicas of the load OTA to gm = Is / (4 Iref Rd), so only R times C and the frequency range remain.
+- **Servo rested at the rail.** The first servo pulled Is out of the replica. With VCTRL near VDDA the replica's mirror left saturation, its output fell and read as too little gm, so the operating point stayed at VDDA. Is is now pushed into the replica output, so a starved or over-driven replica reads as too much gm.
+- **Servo oscillated near 1 MHz.** The replicas give a loop gain of about 0.7 from VSERVO to their output, and with a 0.5 pF Miller capacitor and no zero resistor the feedforward held the loop gain at +7 dB up to 60 MHz. The Miller capacitor is 2.5 pF with a 20 kohm zero resistor, and 40 kohm of degeneration in the servo pair puts the crossover near 2 MHz with about 100 degrees of margin.
+- **Preset follower starved at ss cold.** The W=32, L=1 low-Vt follower pair needed 0.91 V of Vsg at 120 uA, which left the PB tail 0.14 V of headroom, so VCTRL came down from VDDA at 50 uA and took 280 ns. The pair is W=64, L=0.5 and the tail fourteen PB units.
+- **Follower offset moved the preset.** The standard-Vt NMOS mirror of the follower sat 0.2 V above VPRE and gave 6 to 13 mV of systematic offset, about 20 degrees of chain lag at ff. Closing the servo around the follower removed the offset but let the 10 pF pull on the servo, and the preset then settled in 830 ns at ss. The follower stays outside the loop with a low-Vt mirror, which leaves -0.4 to 4 mV.
+
+Bias and READY
+--------------
+
+- **VCM crawled after the bypass.** The fixed 1 us bypass ended with Iref at 94% at ff, because NB carried about 5 pF of tail gates on the reference's own diode and the core settled slowly. T0 then drifted 7.8 mV over the measured cycles at ff, 12 MHz, and the loop chased it. NB and PB are now output diodes fed from the core at four times Iref, the bypass ends when VCM comes within 10 mV of a replica target, and the sequencer is held in reset until then. The drift fell to 1.3 mV and tap 4 from 1.4 to 0.2 degrees.
+- **READY followed a fast VDDD ramp.** With READY gated by PD_N in a NAND the output inverter still rose to 50 to 80% of VDDD below 0.5 V of a 0.2 us ramp, through junction coupling that no subthreshold device could overcome. The output stage has a low-Vt NMOS and a 200 kohm pull-down.
+
 Detectors, PFD and loss of signal
 ---------------------------------
 
