@@ -21,17 +21,17 @@ XREP4 VIN Y Y VSERVO NB VDDA VSSA uq_ota
 XIS Y PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Is = 4 Iref, four PB units
 
 * SERVO AMPLIFIER
-* A large pair in weak inversion at a quarter of Iref keeps both the offset and
-* the loop crossover low, because the replicas give the loop a gain near 0.7.
-XA1 MA VR TA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ pair, weak inversion
-XA2 Z Y TA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched half, Y inverting at Z
-XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
-XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched half
-XA5 TA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, four NB units in series, Iref/4
-XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ eight mirror units, balanced at Iref
+XA1 MA VR SA VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ large pair for offset
+XA2 Z Y SB VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, Y inverting at Z
+XRA SA TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 1 MHz
+XRB SB TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ matched half
+XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror, large because the degeneration refers its mismatch to the input
+XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half
+XA5 TA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, Iref
+XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ two mirror units, balanced at Iref
 XO2 VSERVO NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit sink
-XCC ZC VSERVO sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1 $ Miller, 3 pF
-XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=5.5 mult=1 $ 5 kohm, near 1/gm of XO1, cancels the feedforward zero
+XCC ZC VSERVO sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 $ Miller, 2.5 pF: the replicas give the loop a gain near 0.7
+XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the feedforward zero, above 1/gm of XO1
 
 * PRESET BUFFER
 * Unity gain from VSERVO to VPRE, so that the 10 pF loop capacitor, which can
