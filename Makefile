@@ -12,7 +12,7 @@ FREQ ?= 20e6
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: all netlist rtl build lock wake psr mc stab start test signoff pending clean check-args
+.PHONY: all netlist rtl build layout lvs pex picture lock wake psr mc stab start test signoff pending clean check-args
 
 all: build
 
@@ -32,6 +32,33 @@ rtl: build/rtl/uq_seq.vvp
 build/rtl/uq_seq.vvp: rtl/uq_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CHAIN_LEAVES := uq_ota uq_ota_tune uq_buf uq_zcd_dummy
+
+layout: build/layout/uq_chain.gds
+
+build/layout/uq_chain.gds: layout/uq_chain.tcl spice/uq_section.sp spice/uq_chain.sp $(CHAIN_LEAVES:%=build/xschem/%.spice)
+	@rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^chain size' build/layout.log || { tail -20 build/layout.log; exit 1; }
+
+# The schematic that LVS compares: the leaf netlists under the two
+# hand-written levels, with no ideal element.
+build/lvs/uq_chain.spice: spice/uq_section.sp spice/uq_chain.sp $(CHAIN_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	cat $(CHAIN_LEAVES:%=build/xschem/%.spice) spice/uq_section.sp spice/uq_chain.sp >$@
+	@! grep -qiE '^[clrvie][a-z0-9_]* ' $@ || { echo "ideal element in $@"; rm -f $@; exit 1; }
+
+lvs pex: build/layout/uq_chain.gds build/lvs/uq_chain.spice
+	signoff extract signoff/uq_chain.toml uq_chain
+
+picture: doc/uq_chain.png
+
+doc/uq_chain.png: build/layout/uq_chain.gds layout/picture.py
+	$(PYTHON_EXE) -c pass
+	klayout -zz -rd gds=build/layout/uq_chain.gds -rd png=$@ -r layout/picture.py
 
 # BENCHES
 # One bench at one corner, e.g. make lock FREQ=20e6 CORNER=ss TEMP=-40.

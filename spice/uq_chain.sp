@@ -27,14 +27,4 @@ XD1 T1 PD VDDA VSSA uq_zcd_dummy
 XD2 T2 PD VDDA VSSA uq_zcd_dummy
 XD3 T3 PD VDDA VSSA uq_zcd_dummy
 
-* WIRE LOADS
-* Estimates for the tap routes to the next section, the detector and the pin.
-CWT0 T0 VSSA 15f
-CWT1 T1 VSSA 15f
-CWT2 T2 VSSA 15f
-CWT3 T3 VSSA 15f
-CWT4 T4 VSSA 15f
-CWT5 T5 VSSA 10f
-CWINB INB VSSA 10f
-
 .ends uq_chain

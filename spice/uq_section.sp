@@ -8,8 +8,4 @@ XC1 OUT IN sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XTUNE VCM IN OUT VCTRL NB VDDA VSSA uq_ota_tune
 XLOAD VCM OUT OUT VCTRL NB VDDA VSSA uq_ota
 
-* WIRE LOAD
-* Estimate for the route from the OTA outputs to the buffer gate.
-CWOUT OUT VSSA 5f
-
 .ends uq_section
