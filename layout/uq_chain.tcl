@@ -1,10 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/uq_chain.tcl
-# Every device is a kit generator cell. Each cell is one row of devices over a
-# channel of horizontal metal 2 tracks, one a net; drains, sources and bulk
-# rings drop to their track on metal 1, gates and resistor heads on metal 3,
-# capacitor plates on metal 4, so no two nets share a layer where they cross.
-
 set root [pwd]
 set out $root/build/layout
 file mkdir $out
@@ -248,9 +241,11 @@ proc ota_row {cell prefix nets mirrored} {
 }
 
 # ROW BUILDER
-# Places units left to right, drops every terminal to its net's track and
-# draws the tracks. Global nets and TLINE run the full width so that cells
-# abut; "in" and "out" share the TLINE track from either edge.
+# Every cell is one row of devices over a channel of metal 2 tracks, one a
+# net. Drains, sources and rings drop to their track on metal 1, gates and
+# resistor heads on metal 3, capacitor plates on metal 4, so two nets never
+# cross on one layer. Global nets and TLINE run the full width so that cells
+# abut, and the cell's input and output share TLINE from either edge.
 proc build_row {cell units tline_in tline_out {names {}}} {
     global abut_gap ring_gap cell_margin globals power_nets channel_gap track_width power_width track_space
 
@@ -262,7 +257,6 @@ proc build_row {cell units tline_in tline_out {names {}}} {
     set x 0
     set previous {}
     set drops {}
-    set index 0
     foreach unit $units {
         lassign $unit model generator nets
         set geometry [device $model $generator]
@@ -355,6 +349,9 @@ proc build_row {cell units tline_in tline_out {names {}}} {
             paintbox metal2 [expr {$lo - 40}] $bottom [expr {$hi + 40}] $top
         }
     }
+
+    set ::tracks($cell) $track
+    set ::spans($cell) $spans
 
     foreach net $names {
         lassign [dict get $track $net] center width
@@ -454,28 +451,22 @@ proc port_label {name x y width} {
     port make
 }
 
-set y [expr {-$channel_gap}]
-foreach net $globals {
-    set width [expr {$net in $power_nets ? $power_width : $track_width}]
-    set y [expr {$y - $width / 2}]
-    set track_level($net) $y
-    set y [expr {$y - $width / 2 - $track_space}]
-}
 foreach net {VSSA VDDA VCTRL NB VCM PD} {
-    port_label $net 0 $track_level($net) [expr {$net in $power_nets ? $power_width : $track_width}]
+    port_label $net 0 {*}[dict get $tracks(uq_input) $net]
 }
-port_label INB 0 $track_level(TLINE) $track_width
+port_label INB 0 {*}[dict get $tracks(uq_input) TLINE]
 set taps [lmap place $places {
     expr {[lindex $place 0] in {uq_tap_load uq_detector_load} ? [lindex $place 1] : [continue]}
 }]
-foreach tap {T0 T1 T2 T3} x [lrange $taps 0 3] {
-    port_label $tap $x $track_level(TLINE) $track_width
+foreach tap {T0 T1 T2 T3} start [lrange $taps 0 3] {
+    port_label $tap $start {*}[dict get $tracks(uq_input) TLINE]
 }
-port_label T4 [lindex [lindex $places 9] 1] $track_level(TLINE) $track_width
+port_label T4 [lindex $places 9 1] {*}[dict get $tracks(uq_input) TLINE]
 
 # OUTPUT
 select top cell
 writeall force
 gds write uq_chain.gds
-puts "chain size [expr {$x * 0.005}] x [expr {([lindex [box values] 3] - [lindex [box values] 1]) * 0.005}] um"
+lassign [box values] x1 y1 x2 y2
+puts "chain size [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}] um"
 quit -noprompt
