@@ -16,7 +16,7 @@ TEMP ?=
 
 all: build
 
-build: netlist rtl
+build: netlist rtl layout build/lvs/uq_chain.spice
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -49,7 +49,7 @@ build/layout/uq_chain.gds: layout/uq_chain.tcl spice/uq_section.sp spice/uq_chai
 build/lvs/uq_chain.spice: spice/uq_section.sp spice/uq_chain.sp $(CHAIN_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/lvs
 	cat $(CHAIN_LEAVES:%=build/xschem/%.spice) spice/uq_section.sp spice/uq_chain.sp >$@
-	@! grep -qiE '^[clrvie][a-z0-9_]* ' $@ || { echo "ideal element in $@"; rm -f $@; exit 1; }
+	@! grep -qiE '^[bcefghilrv][a-z0-9_]* ' $@ || { echo "ideal element in $@"; rm -f $@; exit 1; }
 
 lvs pex: build/layout/uq_chain.gds build/lvs/uq_chain.spice
 	signoff extract signoff/uq_chain.toml uq_chain
@@ -57,7 +57,6 @@ lvs pex: build/layout/uq_chain.gds build/lvs/uq_chain.spice
 picture: doc/uq_chain.png
 
 doc/uq_chain.png: build/layout/uq_chain.gds layout/picture.py
-	$(PYTHON_EXE) -c pass
 	klayout -zz -rd gds=build/layout/uq_chain.gds -rd png=$@ -r layout/picture.py
 
 # BENCHES
