@@ -13,7 +13,7 @@ set track_space 60
 set abut_gap 300
 set ring_gap 64
 set cell_margin 150
-set globals {VSSA VDDA VCTRL NB VCM PD TLINE}
+set globals {VDDA VSSA VCTRL NB VCM PD TLINE} ;# VSSA shields VCTRL from VDDA
 set power_nets {VSSA VDDA}
 
 # NETLISTS
