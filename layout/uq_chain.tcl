@@ -181,7 +181,7 @@ proc microns {args} {
 
 # The generator takes the width of one finger.
 proc mos_params {params w nf} {
-    list w [microns $w / $nf] l [dict get $params l] nf $nf topc 1 botc 0 viagl 100
+    list w [microns double($w) / $nf] l [dict get $params l] nf $nf topc 1 botc 0 viagl 100
 }
 
 proc single {cell name prefix nets} {
@@ -215,7 +215,7 @@ proc pair {cell first second prefix nets} {
     set nodes_b [lmap node $nodes_b {net_of $node $prefix $nets}]
     set nf [dict get $params nf]
     set count [expr {$nf == 1 ? 2 : $nf}]
-    set unit [expr {[dict get $params w] / $count}]
+    set unit [expr {double([dict get $params w]) / $count}]
     set generator [mos_params $params $unit 1]
     set bulk [lindex $nodes_a 3]
     set dummy [list $model $generator [dict create d $bulk g $bulk s $bulk bulk $bulk]]
