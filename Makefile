@@ -29,7 +29,7 @@ build/setup.stamp: requirements.txt
 
 .PHONY: all setup netlist rtl build layout lvs pex picture lock wake psr mc preset stab start crossings test signoff pending clean check-args
 
-build: setup netlist rtl layout build/lvs/uq_chain.spice
+build: setup netlist rtl layout build/lvs/uq_chain.spice build/extracted/uq_chain_merged.spice
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -64,8 +64,15 @@ build/lvs/uq_chain.spice: spice/uq_section.sp spice/uq_chain.sp $(CHAIN_LEAVES:%
 	cat $(CHAIN_LEAVES:%=build/xschem/%.spice) spice/uq_section.sp spice/uq_chain.sp >$@
 	@! grep -qiE '^[bcefghilrv][a-z0-9_]* ' $@ || { echo "ideal element in $@"; rm -f $@; exit 1; }
 
-lvs pex: build/layout/uq_chain.gds build/lvs/uq_chain.spice
+lvs pex: build/extracted/uq_chain_merged.spice
+
+build/extracted/uq_chain.spice: build/layout/uq_chain.gds build/lvs/uq_chain.spice
 	signoff extract signoff/uq_chain.toml uq_chain
+
+# The whole-circuit benches simulate the extraction with its unit transistors
+# merged into fingers, which keeps a lock run near the schematic's CPU time.
+build/extracted/uq_chain_merged.spice: build/extracted/uq_chain.spice layout/merge_units.py
+	$(PYTHON) layout/merge_units.py $< $@
 
 picture: doc/uq_chain.png
 
