@@ -2,22 +2,41 @@ uq_ota transconductance against vctrl
 
 * SUPPLIES AND BIAS
 VDDA vdda 0 {vdd}
-VCM vcm 0 1.1
-IREF 0 nb 10u
-XMNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPD pd 0 0
+XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+CWNB nb 0 40f
+CWVCM vcm 0 40f
 VCTL vctrl 0 0
 
 * TRANSCONDUCTORS
-* Two copies with the input offset by +1 mV and -1 mV, outputs held at VCM.
+* Two copies with the input offset by +1 mV and -1 mV from VCM. The inputs and
+* outputs are held by sources set to this run's VCM, because VCM itself is a
+* filtered node that cannot take the output current.
 VPOS inpos 0 1.101
 VNEG inneg 0 1.099
-VOPOS outpos vcm 0
-VONEG outneg vcm 0
+VOPOS outpos 0 1.1
+VONEG outneg 0 1.1
 XPOS inpos vcm outpos vctrl nb vdda 0 uq_ota
 XNEG inneg vcm outneg vctrl nb vdda 0 uq_ota
 
 .control
 set num_threads=1
+
+* INPUTS AT VCM
+op
+let vcm_dc = v(vcm)
+if vcm_dc < 0.5
+  echo "ota_gm: VCM did not start"
+  quit 1
+end
+let vpos = vcm_dc + 1m
+let vneg = vcm_dc - 1m
+alter vpos dc = vpos
+alter vneg dc = vneg
+alter vopos dc = vcm_dc
+alter voneg dc = vcm_dc
+echo "vcm_v = $&vcm_dc"
+
 save v(vctrl) i(vopos) i(voneg) v(xpos.tail) @m.xpos.xmt1.msky130_fd_pr__nfet_01v8[vdsat] i(vdda)
 dc vctl 0 1.5 0.005
 let gm = (i(vopos) - i(voneg)) / 2e-3

@@ -5,16 +5,17 @@ uq stage gain at lock across the tuning range
 
 * SUPPLIES AND BIAS
 VDDA vdda 0 {vdd}
-VCM vcm 0 1.1
-IREF 0 nb 10u
-XMNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VCTL vctrl 0 0.6
 VPD pd 0 0
+XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+CWNB nb 0 40f
+CWVCM vcm 0 40f
+VCTL vctrl 0 0.6
 
 * CHAIN WITH TAP LOADS
-* The input is probed with an ideal source, and the loop is opened so that
-* Vctrl can be held at the lock point of each frequency.
-VIN inb 0 dc 1.1 ac 1
+* The loop is opened so that Vctrl can be held at the lock point of each
+* frequency. The input source is set to this run's VCM.
+VIN in_src 0 dc 1.1 ac 1
+RIN in_src inb 1k
 XCHAIN inb t0 t1 t2 t3 t4 vcm vctrl nb pd vdda 0 uq_chain
 XDREF t0 pd vdda 0 uq_zcd_dummy
 XDBACK t4 pd vdda 0 uq_zcd_dummy
@@ -25,6 +26,18 @@ XMIX4 t4 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 
 .control
 set num_threads=1
+
+* INPUT AT VCM
+op
+let vcm_dc = v(vcm)
+if vcm_dc < 0.5
+  echo "VCM did not start"
+  quit 1
+end
+alter vin dc = vcm_dc
+echo "vcm_v = $&vcm_dc"
+destroy all
+
 save v(t0) v(t1) v(t2) v(t3) v(t4)
 let gmin = 100
 let gmax = -100
