@@ -87,11 +87,11 @@ check-args: setup
 TEMP_AT = $(if $(strip $(TEMP)),--at temp=$(TEMP))
 
 lock wake psr mc preset: build check-args
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $(TEMP_AT) --schematic
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $(TEMP_AT)
 
 # stab and start cover 12 to 30 MHz in one run, so they take no FREQ
 stab start: build check-args
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT) --schematic
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT)
 
 # CROSSINGS
 # Runs outside the sign-off: slow process hot and fast process cold with the
@@ -105,7 +105,7 @@ crossings: build
 	    for freq in 12e6 30e6; do \
 	      out=build/crossings/$$bench-$$(echo $$case $$freq | tr -c 'a-z0-9.' '_'); \
 	      echo "== $$bench --corner $$case --at freq=$$freq"; \
-	      signoff sim $(CONFIG) $$bench --corner $$case --at freq=$$freq --schematic --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
+	      signoff sim $(CONFIG) $$bench --corner $$case --at freq=$$freq --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
 	    done; \
 	  done; \
 	done

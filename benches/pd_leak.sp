@@ -9,7 +9,6 @@ Vpd pd 0 {vdd}
 XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
 Cnb nb 0 1p
 Cpb pb vdda 1p
-Cpre vpre 0 1p
 
 * TAPS
 * The IF may still be present while the macro is powered down.

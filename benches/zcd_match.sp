@@ -10,7 +10,6 @@ Vpd pd 0 0
 XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
 Cnb nb 0 1p
 Cpb pb vdda 1p
-Cpre vpre 0 1p
 
 * TAPS
 * One 43 mV source on VCM drives both detectors through equal tap impedances.

@@ -93,6 +93,76 @@ Two further cases were worked from the plan and the requirements alone.
      - The lock bench must run the extracted uq_chain for these two rows. Until the chain is drawn both rows stay on the pending list.
      - Pending list.
 
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed on its netlists, benches and waveforms, with runs at conditions that the sign-off does not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The README's main command stopped in iverilog, because make exported TEMP=-40 into the recipe and iverilog took it as its scratch folder. ``make test`` failed where pytest was not installed.
+     - serious
+     - The bench arguments are unexported. A set-up step (``build/setup.stamp``) installs the Python packages and both commands run it.
+     - .ci/run runs both README commands first, on a clean clone.
+   * - 15
+     - The preset point sat at the edge of the capture range: 537 degrees at ss, 30 MHz and 194 to 201 at ff, 12 MHz, against 180 to 540.
+     - serious
+     - uq_preset servos four replicas of the load OTA to gm = Is / (4 Iref Rd), so the preset tracks the sections' gm and leaves only R times C and the frequency range.
+     - Project rows ``preset_window`` (every corner, 12 and 30 MHz) and ``preset_window_mismatch`` (10 samples at tt); ``make crossings``.
+   * - 16
+     - The release-lag fit held the DC level constant while T4 moved 80 mV, and read up to 45 degrees off.
+     - serious
+     - The fit takes an offset, slope and curvature over the last cycle before release. ``correction_per_cycle`` fits each cycle the same way.
+     - Measurement tests with a sine on a ramp and on a settling level.
+   * - 17
+     - VPRE could only source, so a VCTRL left at VDDA stayed there and every retry failed the same way.
+     - serious
+     - The preset buffer is a follower that sinks and sources 140 uA.
+     - ``cp_match`` presets down from VDDA and up from 0 V; recorded run ``kick``.
+   * - 18
+     - Block benches ran on ideal 1.1 V and 10 uA, and the fixed 1 us VCM bypass ended before the reference had settled.
+     - serious
+     - The block benches instantiate uq_bias. NB and PB are buffered from the reference core, the bypass ends when VCM is within 10 mV of a replica target, and the sequencer is held in reset until then.
+     - Project row ``t0_settled`` (T0's DC drift over the measured cycles, at most 5 mV).
+   * - 19
+     - The start bench compared each start-up with the same run's final current, so a reference that never started read 1.000.
+     - serious
+     - The bench runs uq_core with its real loads and compares with a forced-start operating point of the same deck. It adds VDDD-first and VDDA-first cases and prints a start time.
+     - ``start`` bench (``bias_startup``).
+   * - 20
+     - Detector offset from mismatch was the largest term of mismatch_phase, and all of it landed on TAP3-TAP4.
+     - serious
+     - A second AC-coupled gain stage ahead of a matched threshold inverter; dummies copied up to the threshold inverter.
+     - ``zcd_match`` (``detector_offset``, 30 samples); ``section`` bench with samples; ``mismatch_phase``. Both mismatch rows are still open.
+   * - 21
+     - The section OTAs and buffers injected VDDA on the odd taps, 25.7 to 26.5 dB at tt.
+     - serious
+     - Not fixed in the drawn chain. A native cascode met the row on the schematic but raised the amplitude balance to 0.85 dB.
+     - ``section`` bench (injection per block); ``psr``. The row is open.
+   * - 22
+     - READY rose above VDDD/2 while VDDD ramped with PD_N low.
+     - serious
+     - READY comes from a NAND of the sequencer output, PD_N and LOS, into a low-Vt output stage with a 200 kohm pull-down.
+     - Project rows ``ready_in_powerdown`` (lock) and ``ready_after_powerdown`` (wake), at most 10% of VDDD.
+   * - 23
+     - A 2-core machine would need over an hour for the sign-off alone.
+     - serious
+     - The extracted chain is simulated with its units merged into fingers, and the lock-point search takes 15 operating points instead of 28.
+     - .ci/run prints the CPU and wall time of each sign-off run.
+   * - 24
+     - The lock-point search was copied in mc.sp and psr.sp.
+     - minor
+     - One control file, benches/lock_point.ctl, with the lag sum in benches/chain_lag.ctl.
+     - —
+
 Runs behind the table
 ---------------------
 

@@ -43,6 +43,13 @@ Bias and READY
 Detectors, PFD and loss of signal
 ---------------------------------
 
+- **Detector offset of 5.6 degrees at 1 sigma.** The inverter amplifier had a gain of about 3 at the IF ahead of the threshold inverter, whose trip mismatch then read as millivolts on a 43 mV tap. A second, AC-coupled self-biased stage brought the loop offset to 0.38 degrees at 1 sigma (zcd_match, 30 samples). Twice the threshold-inverter area changed nothing after that, so the rest is bandwidth mismatch in the linear stages.
+- **Output edge on the wrong side.** The second linear stage made five inversions, so REF came from the opposite input edge, 31 ns late. A third VDDD inverter restores the polarity, and the coupling node is parked low so that OUT stays high in power-down.
+- **Open-loop stage slow to settle.** With 6 Mohm of self-bias feedback and a clipping output, the DC error decayed with about 160 ns and settling took 1057 ns. The feedback is 1 Mohm.
+- **First stage slow after release.** With 3 Mohm of feedback and a 40 ns release ramp, settling took 554 ns at tt and 656 ns at ss. The feedback is 1.6 Mohm and the ramp 20 ns, which gives 254 and 256 ns.
+- **RC window delay spread as much as the gates.** Tripling R92 added 0.28 ns to the window at ff and over 0.53 ns at ss. R92 was shortened instead, which centres the window at 0.38 ns (ff) to 0.66 ns (ss).
+- **Detector headers leaked.** Wider headers raised the VDDA leakage to about 115 nA per detector at ff. They are high-Vt, at about 7 nA.
+
 - **Detector rang for 1 us.** A 4 Mohm feedback resistor drawn as if res_high_po had 2 kohm a square was a 4 mm line, and its own capacitance added a second pole to the bias loop. The feedback is 3 Mohm with a 43 fF MIM across the amplifier, for a 1.1 MHz corner.
 - **Pseudo-resistor feedback kept an offset.** The kick when the start-up switch opened left a few millivolts on the amplifier input against a swing of 2 mV. The feedback is back to poly, which forgets the kick in about 150 ns.
 - **No detector edges for 360 ns after power-down.** The start-up switch was driven by a slow ramp and stayed weakly on. The ramp is buffered by two inverters into a complementary switch.
@@ -52,6 +59,27 @@ Detectors, PFD and loss of signal
 - **UP stuck at ss.** The new keeper on x overpowered the series precharge. The keeper is L=4 and the precharge PMOS W=1.68.
 - **LOS never went low.** The edge-pulse XNOR had its inputs paired wrongly.
 
+Supply rejection of the chain
+-----------------------------
+
+Three attempts at the 30 dB supply rejection row are recorded here. None is in the drawn chain, which keeps the first-cut OTAs (26.9 dB at tt, 30 MHz, extracted).
+
+- **Longer pair and mirror channels.** The NMOS low-Vt intrinsic gain stayed near 90 to 115 in weak inversion, and the wider pairs coupled VDDA into VCM through the pair's gate-drain overlap, because M1 has VCM on its gate and the mirror node on its drain. The worst tap fell to 22.8 dB.
+- **Mirror L=1.5 and a standard-Vt mirror.** The section injection improved to -38 dB, but together with the other changes the stage gain rose to 0.8 dB at ff, three times over on one tap pair.
+- **Native cascode on the pair.** A nfet_03v3_nvt cascode between M1 and the mirror, gate on the section node, took VCM ripple from -43 to -51 dB and gave 32.5 to 34.7 dB on the worst tap at every corner. Its output resistance raised the stage gain to +0.28 dB in the lock bench, so the worst tap pair read 0.85 dB at tt against 1.0, and the thick-oxide devices would need a new drawn chain. A cascode gate on the buffer's output cut its phase margin to 60.6 degrees, so there the gate went on the input.
+- **A 10 pF VCM capacitor.** Five times the VCM capacitance took the worst tap at tt, 30 MHz from 24.6 to 27.2 dB on the schematic, which is not enough alone, and it was not kept because it slows the VCM settle at wake-up.
+
+Drawn chain
+-----------
+
+- **Regenerated devices.** Calling the generator with an instance name that existed rebuilt that instance and corrupted earlier devices. Each device has its own name.
+- **Width per finger.** The generator's w is per finger, so the nf=36 tail extracted at 5184 um. The script passes W/nf.
+- **Shared ring sides.** Abutted guard rings misaligned their contact arrays (349 licon.2 errors). The rings sit 0.32 um apart, so that the wells still merge.
+- **INB shorted to T0.** In the lone input buffer the interleaved input and output units shared the tap track. The input has its own track with a metal 3 jog.
+- **VCTRL coupled to VDDA.** A 2.1 mm adjacent run put 180 fF between them. A VSSA track between them brings it under 10 fF.
+- **Extracted lock runs three times slower.** Magic extracts each common-centroid unit and dummy as its own device, 786 in all, and psr took 3.9 CPU-minutes against 1.1 on the schematic. layout/merge_units.py merges parallel units into fingers for the whole-circuit benches (1.8 CPU-minutes, same figures to 0.1 mdB).
+- **Preset off-centre on the extracted chain.** The extracted section nodes carry about 118 fF, and the chain lag at the preset point rose by about 20 degrees, to 542 degrees at ss, 30 MHz. Rd was shortened from 8.6 to 7.2 um.
+
 Integration
 -----------
 
@@ -60,6 +88,7 @@ Integration
 - **Release lag unreadable.** The first precharge also shorted INB to VCM, so the chain had almost no input while VCTRL was preset and the lag printed at release was meaningless (840 degrees at ff, 12 MHz). Only the second section is shorted now, and INB settles through its own 110 kohm in 0.22 us.
 - **Slow acquisition at ss.** With the pump current equal to one TAIL UNIT's current the correction was 0.12 to 0.15 a cycle and the ss lock at 20 MHz took 3.98 us. The pump mirrors are now two to one.
 
+- **Release lag read up to 45 degrees off.** The sine fit held the DC level constant while T4 still moved 80 mV in the four fitted cycles. The fit now takes an offset, slope and curvature over the last cycle before release, and a ramp and a settling level are in the measurement tests.
 - **Sequencer never ran.** The d_cosim model named the compiled sequencer through $ROOT inside an included subcircuit file, where the path was not expanded, and Icarus started with no ports. The model is now given by each testbench.
 - **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.
 - **Loop offset of 2.5 degrees at ff.** The pump's down branch idled on a PMOS diode near 1 V while VCTRL sat near 0.5 V, so each time DN turned on the charge on the sink node went into the loop capacitor: 9.8 fC a cycle at ff, 5.3 fC at tt. The down dump is now an NMOS diode at the TAIL UNIT density fed by a mirror of twice the pump current, so it idles at VCTRL. The charge error fell to 0.3 to 0.4 fC at every corner and the tap 4 error at tt, 20 MHz from 1.5 to under 1 degree.
