@@ -7,13 +7,13 @@ uq_bias start-up inside the core from supply ramps, supply order and power-down 
 .include $ROOT/spice/uq_core.sp
 
 * SUPPLIES
-* VDDD first, then a 100 us VDDA ramp with PD_N high; VDDA off and a 1 us ramp;
+* VDDD first, then a 20 us VDDA ramp with PD_N high; VDDA off and a 1 us ramp;
 * VDDD off, then back while VDDA is up; two 2 us PD_N pulses.
-VDDA vdda 0 dc {vdd} pwl(0 0 5u 0 105u {vdd} 115u {vdd} 115.1u 0 125u 0 126u {vdd})
-VDDD vddd 0 dc {vddd} pwl(0 0 1u {vddd} 140u {vddd} 140.1u 0 150u 0 150.2u {vddd})
+VDDA vdda 0 dc {vdd} pwl(0 0 5u 0 25u {vdd} 35u {vdd} 35.1u 0 45u 0 46u {vdd})
+VDDD vddd 0 dc {vddd} pwl(0 0 1u {vddd} 60u {vddd} 60.1u 0 70u 0 70.2u {vddd})
 
 * PD_N FOLLOWS VDDD, WITH TWO PULSES
-VPD pd_src 0 dc {vddd} pwl(0 0 1u {vddd} 140u {vddd} 140.1u 0 150u 0 150.2u {vddd} 165u {vddd} 165.1u 0 167u 0 167.1u {vddd} 177u {vddd} 177.1u 0 179u 0 179.1u {vddd})
+VPD pd_src 0 dc {vddd} pwl(0 0 1u {vddd} 60u {vddd} 60.1u 0 70u 0 70.2u {vddd} 85u {vddd} 85.1u 0 87u 0 87.1u {vddd} 97u {vddd} 97.1u 0 99u 0 99.1u {vddd})
 RPD pd_src pd_n 100
 
 * SEQUENCER IN RESET
@@ -57,7 +57,7 @@ end
 set iop_value = "$&iop"
 destroy all
 
-tran 20n 190u
+tran 20n 110u
 let iop = $iop_value
 let iref = i(vim)
 let i1 = -1
@@ -65,11 +65,11 @@ let i2 = -1
 let i3 = -1
 let i4 = -1
 let i5 = -1
-meas tran i1 avg iref from=112u to=114u
-meas tran i2 avg iref from=136u to=138u
-meas tran i3 avg iref from=160u to=162u
-meas tran i4 avg iref from=173u to=175u
-meas tran i5 avg iref from=186u to=188u
+meas tran i1 avg iref from=32u to=34u
+meas tran i2 avg iref from=56u to=58u
+meas tran i3 avg iref from=80u to=82u
+meas tran i4 avg iref from=93u to=95u
+meas tran i5 avg iref from=106u to=108u
 let r = vector(5)
 let r[0] = i1/iop
 let r[1] = i2/iop
@@ -91,18 +91,18 @@ let t1 = -1
 let t2 = -1
 let t3 = -1
 let t4 = -1
-meas tran t1 when band=0.05 cross=last from=115.1u to=135u
-meas tran t2 when band=0.05 cross=last from=150.2u to=164u
-meas tran t3 when band=0.05 cross=last from=167.1u to=176u
-meas tran t4 when band=0.05 cross=last from=179.1u to=189u
+meas tran t1 when band=0.05 cross=last from=35.1u to=55u
+meas tran t2 when band=0.05 cross=last from=70.2u to=84u
+meas tran t3 when band=0.05 cross=last from=87.1u to=96u
+meas tran t4 when band=0.05 cross=last from=99.1u to=109u
 if t1 < 0 or t2 < 0 or t3 < 0 or t4 < 0
   echo "a start-up never entered the 5% band"
   quit 1
 end
-let ts[0] = (t1 - 125u)*1e6
-let ts[1] = (t2 - 150.2u)*1e6
-let ts[2] = (t3 - 167.1u)*1e6
-let ts[3] = (t4 - 179.1u)*1e6
+let ts[0] = (t1 - 45u)*1e6
+let ts[1] = (t2 - 70.2u)*1e6
+let ts[2] = (t3 - 87.1u)*1e6
+let ts[3] = (t4 - 99.1u)*1e6
 let k = 0
 while k lt 4
   let x = ts[k]

@@ -28,7 +28,7 @@ Cload2 out2 0 5f
 .control
 set num_threads=1
 save v(src) v(vcm) v(out1) v(out2)
-tran 10p 600n
+tran 50p 600n
 
 * EDGE TIMES
 let period = 1/freq

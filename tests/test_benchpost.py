@@ -33,8 +33,7 @@ def test_correction_sign_of_error_does_not_matter():
 
 def test_correction_needs_an_error_to_measure():
     table = acquisition(0.3, 2.0)
-    with pytest.raises(SystemExit, match="no acquisition cycle"):
-        benchpost.correction_per_cycle(table, FREQ, 0.0, table["time"][-1])
+    assert benchpost.correction_per_cycle(table, FREQ, 0.0, table["time"][-1]) is None
 
 
 # READY WHILE POWERED DOWN

@@ -48,7 +48,11 @@ def release_lag(table, freq, vddd, after):
 
 
 def correction_per_cycle(table, freq, start, stop):
-    """Share of the phase error that the loop removes each cycle while it acquires."""
+    """Share of the phase error that the loop removes each cycle while it acquires.
+
+    None when the loop starts within 10 degrees of lock, where there is no
+    acquisition to measure.
+    """
     t = table["time"]
     errors = []
     for cycle in range(int((stop - start) * freq) - 1):
@@ -58,7 +62,7 @@ def correction_per_cycle(table, freq, start, stop):
         errors.append(measure.wrap180(measure.lag_deg(reference, back)))
     ratios = [later / now for now, later in zip(errors, errors[1:]) if abs(now) > 10.0]
     if not ratios:
-        raise SystemExit("benchpost: no acquisition cycle with more than 10 degrees of error")
+        return None
     return 1.0 - float(np.median(ratios))
 
 
@@ -119,7 +123,11 @@ def lock(name="lock"):
 
     emit("lock_us", ready - wake, 1e6)
     emit("release_lag_deg", lag)
-    emit("correction_per_cycle", correction_per_cycle(table, freq, release, ready))
+    correction = correction_per_cycle(table, freq, release, ready)
+    if correction is None:
+        print("benchpost: correction_per_cycle not measured, the loop was released within 10 degrees of lock", file=sys.stderr)
+    else:
+        emit("correction_per_cycle", correction)
     emit("release_vpre_error_mv", held, 1e3)
     emit_taps(figures, taps)
     emit("t0_drift_mv", abs(reference.drift), 1e3)

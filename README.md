@@ -15,29 +15,21 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the sign-off run that .ci/run made on a clean clone of commit 9791083 on 2026-12-23 (`signoff run signoff/uluquad.toml`, SIGNOFF OPEN, 1803 s on 8 cores). Every figure is on schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the sign-off run that .ci/run made on a clean clone of commit {COMMIT} on 2026-12-23 (`signoff run signoff/uluquad.toml`, {VERDICT}). The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
-| Row | Bench | tt | ss | ff | Limit |
-|---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 1.15 / 0.94 / 0.79 | 1.68 / 1.31 / 0.96 | 0.98 / 1.35 / 1.23 | 5 deg |
-| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 1.13 / 0.69 / 0.42 | 1.40 / 0.94 / 0.58 | 1.38 / 1.20 / 0.85 | 3 deg (stretch 1.5) |
-| amplitude balance, 12 / 20 / 30 MHz | lock | 0.04 / 0.19 / 0.28 | 0.31 / 0.06 / 0.08 | 0.25 / 0.39 / 0.42 | 1.0 dB (stretch 0.5) |
-| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 6.1 | | | 3 deg, open |
-| PD_N to READY, 20 MHz | wake | 2.63 | 2.83 | 2.43 | 4 us |
-| tap 4 at READY after wake-up, 20 MHz | wake | 1.16 | 1.58 | 1.98 | 5 deg |
-| supply power, 20 MHz | lock | 2.32 | | | 4.0 mW |
-| power-down current | wake | 0.82 | 0.77 | 2.25 | 2 uA, open |
-| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 25.9 / 24.9 | 25.7 / 25.0 | 25.4 / 23.9 | 30 dB, open |
-| buffer phase margin | stab | 76.9 | 75.0 | 77.3 | 60 deg |
-| load OTA phase margin | stab | 94.4 | 94.9 | 93.8 | 60 deg |
-| reference current after start-up events | start | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.72 / 2.63 / 2.32 | 3.55 / 2.88 / 2.62 | 4.55 / 2.43 / 1.89 | none |
+{TABLE}
 
-The loop correction, the model agreement and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
+The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
 
-![Lock at ss, 12 MHz](doc/lock_ss_12MHz.png)
+CI on 8 cores took {CIWALL} of wall time. The README's lock run took {LOCKCPU} CPU-minutes, the sign-off of uluquad {UQCPU} CPU-minutes ({UQWALL} s wall) and that of the drawn chain {CHCPU} CPU-minutes ({CHWALL} s wall), {TOTALCPU} CPU-minutes of simulation in all.
 
-The plot shows the ss, 12 MHz lock run of the same sign-off (the earlier clean-clone run of commit 6f54ccd, whose circuits and figures are the same), drawn by `python3 -m uluquad.plots` from the run's lock.txt. READY shows a 0.5 V glitch while VDDD ramps through 0.9 V with PD_N low, before the sequencer's output buffers have a supply.
+![Lock at ss, 30 MHz](doc/lock_ss_30MHz.png)
+
+The plot shows the ss, 30 MHz lock run of the same sign-off, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 510 degrees of chain lag and READY rises once.
+
+![Drawn chain](doc/uq_chain.png)
+
+The drawn chain (`make layout`, picture by `make picture`) is one row of 2.1 mm: the input buffer, five identical section-and-buffer stages in the same orientation, the tap loads and the three detector dummies, whose 500 um bias resistors stand up from the row. It has no DRC error in Magic's rules and the PDK's KLayout deck and matches its schematic (`signoff run signoff/uq_chain.toml`).
 
 ## Use
 
@@ -49,19 +41,21 @@ Tests:
 
     make test
 
-`make wake`, `make psr`, `make mc`, `make stab` and `make start` run the other benches with the same arguments. `make signoff` runs the whole sign-off.
+`make wake`, `make psr`, `make mc`, `make preset`, `make stab` and `make start` run the other benches with the same arguments, on the extracted chain. `make layout lvs pex` draws the chain, matches it and extracts it. `make crossings` runs the preset and lock benches at the corner crossings and supply splits, and `signoff sim records/records.toml kick|ifgap|ramp --corner tt --at freq=20e6` the recorded runs (a railed VCTRL, a lost IF, a 100 us supply ramp). `make signoff` runs the whole sign-off.
 
-The project needs `signoff`, the sign-off command of this machine, as well as ngspice with XSPICE and d_cosim, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+The project needs `signoff`, the sign-off command of this machine, as well as ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells and their symbols |
-| spice/ | hand-written levels: uq_section, uq_chain, uq_core, uluquad, glue gates |
+| spice/ | hand-written levels: uq_section, uq_chain, uq_preset, uq_core, uluquad, glue gates |
 | rtl/ | uq_seq, the wake-up sequencer |
 | benches/ | ngspice testbenches |
+| records/ | testbenches of the recorded runs and their configuration |
+| layout/ | the Magic script of the drawn chain, its picture and the unit merger for simulation |
 | uluquad/ | measurement code (Python) |
 | tests/ | pytest tests and their cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, plots |
