@@ -166,17 +166,23 @@ The first whole circuit was reviewed on its netlists, benches and waveforms, wit
 Runs behind the table
 ---------------------
 
-Figures named as from the sign-off run come from the .ci/run sign-off of commit 9791083. The others come from ``signoff sim`` runs of one bench at one corner, or from a hand run of the same deck with the corner's model files where that is named. All are on schematic transistors.
+Figures named as from the sign-off run come from the .ci/run sign-off of commit 77756b1 on a clean clone, with the all-pass chain extracted from its layout. Figures named as from the first circuit come from the sign-off of commit 9791083 on schematic transistors. The others come from ``signoff sim`` runs of one bench at one corner, named with their commit.
 
-- Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.097 to 0.130 dB from 12 to 30 MHz over the three corners, and the lock runs a worst amplitude balance of 0.42 dB (ff, 30 MHz).
-- Finding 2: ``ota_gm`` at tt reached 330 uS at VCTRL 0.75 V with the tail 230 mV above Vdsat, and peaked at 420 uS. Hand runs before the tail units were merged into fingers gave a peak of 404 uS at ss, -40 C, with the tail 240 mV above Vdsat at 330 uS, and 291 uS at ss and 85 C, a crossing, which still covers the 220 uS that a 30 MHz lock needs there.
-- Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 88 to 93 degrees.
-- Finding 4: in the sign-off run the lag at release ran from 201 degrees (ff, 12 MHz) to 492 (ss, 30 MHz), against the 190 to 530 degree window. The ff, 12 MHz case sits 11 degrees inside the window. The crossings were not run and remain open.
-- Finding 5: VPRE minus VCTRL at release was under 0.04 mV in every lock and wake run, and ``cp_match`` gave a VPRE settle of 71 ns at tt. A lock started from VCTRL at 0.3 V was not run.
-- Finding 6: ``pfd_skew`` gave a window of 0.51 and 0.53 ns at tt. Hand runs gave 0.68 and 0.71 ns at ss, 0.40 and 0.42 ns at ff and 0.36 ns at ff and -40 C, a crossing. The ss figure on the BACK-leading side is over 0.69 ns, and the row is open.
-- Finding 7: ``los`` asserted LOS 196 ns after the last REF edge at tt, and a hand run gave 254 ns at ss. The run with the IF stopped for 2 us after READY and the start-up with PD_N high through a 100 us ramp were not run.
-- Finding 8: the sign-off lock runs printed a correction of 0.23 to 0.33 a cycle over the three corners and frequencies. No case came near 1.
-- Finding 9: ``psr`` printed every tap. In the sign-off run TAP1 and TAP3 rejected 23.9 to 26.6 dB against 30 dB at the 12 and 30 MHz lock points, and the row is open.
-- Finding 10: a lock run at 20 MHz took 5 CPU-minutes at tt, a wake run about 10, an mc sample about 2 and a psr run 1.5. The whole sign-off run took 1803 s on 8 cores.
-- Case 12: in the sign-off run, nine of ten mc samples at 12 MHz held LOCK_ERR low in all of the last 8 cycles. Sample 10 raised it on the last cycle, with tap 4 7.3 degrees from T0, and the row is open. Detector mismatch moves the taps without moving the PFD's view of the error, so most samples with several degrees at the taps still read as locked.
-- Case 13: the quadrature rows are met on the schematic and stay on the pending list under ``extracted_quadrature``.
+- Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.04 to 0.12 dB over the three corners, and the lock runs a worst amplitude balance of 0.52 dB (ff, 20 MHz).
+- Finding 2: in the sign-off run ``ota_gm`` reached 366 to 462 uS with the tail 165 to 339 mV above Vdsat at 330 uS, biased from uq_bias.
+- Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 89 to 91 degrees.
+- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran on commit a840b26, with the first detectors and the schematic chain: the preset lag was 310 and 518 degrees at ss, 85 C, 204 and 410 at ff, -40 C, 317 and 524 with VDDD 0.18 V above VDDA at ss and 198 and 402 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz, and all eight lock runs reached READY with tap 4 within 0.81 degrees. They were not run again on the extracted chain.
+- Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit dc77e2c, ss, 30 MHz) held VCTRL at VDDA until 0.3 us into PRESET and locked in 2.79 us with tap 4 at 0.01 degrees. A lock started from VCTRL at 0.3 V at release and a retry after a failed acquisition were not run.
+- Finding 6: ``pfd_skew`` in the sign-off run gave a window of 0.38 ns (ff) to 0.66 ns (ss). The ff, -40 C crossing gave 0.342 ns, under the 0.35 ns of the fast-corner row, which that crossing does not sign.
+- Finding 7: ``los`` asserted LOS 152 to 253 ns after the last REF edge. The recorded run ``ifgap`` (commit dc77e2c, tt, 20 MHz) stopped the IF for 2 us after READY: READY fell 196 ns later and rose again 1.53 us after the IF returned, with tap 4 at 0.02 degrees. The 100 us supply ramp with PD_N high (``ramp``) was started on the final design and had not finished when this note was written.
+- Finding 8: the lock runs of the sign-off printed a correction of 0.21 to 0.33 a cycle wherever the loop was released more than 10 degrees from lock.
+- Findings 9 and 21: ``psr`` in the sign-off run gave 21.2 to 23.9 dB on TAP1 and TAP3 against 30, and the row is open. The ``section`` bench at tt, 20 MHz (commit 5e9f80d) printed -27.7 dB of VDDA injection from each section and -34.5 dB from each buffer.
+- Findings 10 and 23: the sign-off of uluquad took 172 CPU-minutes (1545 s on 8 cores) and that of the drawn chain 5.8, with 4.9 more for the README's lock run, 183 in all against 150. The extracted chain costs about 1.7 times the schematic's CPU time in a psr run after merging its units, and 3.5 times before.
+- Finding 14: .ci/run ran ``make lock FREQ=20e6 CORNER=ss TEMP=-40`` and ``make test`` first, on a clean clone with an empty HOME, and both passed.
+- Finding 16: the measurement tests recover a 127.7 degree phase on an 80 mV ramp and an 85 degree phase on an exponentially settling level to within 1 degree, and show the constant-offset fit off by more than 5 degrees.
+- Finding 18: ``t0_settled`` in the sign-off run gave 0.7 to 1.6 mV of T0 drift over the measured cycles. Before the bypass change it was 7.8 mV at ff, 12 MHz (commit a68f1f4).
+- Finding 19: ``start`` gave a reference current within 0.2% of the forced start after every event at every corner, with start times of 0.08 to 1.08 us (commit dc77e2c). With the start-up kick tied off by hand, the bench stopped with no start-up inside the 5% band, so the row could not pass.
+- Finding 20: ``zcd_match`` gave 1.11 degrees at 3 sigma over 30 samples against 16.7 with the first detector, and ``mc`` 5.89 degrees mean plus 3 sigma against 6.1 before. Both rows are open.
+- Finding 22: ``ready_in_powerdown`` and ``ready_after_powerdown`` gave at most 1.4% of VDDD. Before the output stage change READY reached 82% of VDDD at 0.3 V of the ramp (commit 3f80a55, ff).
+- Case 12: in the sign-off run 5 of 10 mc samples at 12 MHz raised LOCK_ERR in their last 8 cycles, and the row is open.
+- Case 13: the quadrature rows are now judged on the extracted chain and are met at every corner.

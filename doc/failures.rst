@@ -78,6 +78,7 @@ Drawn chain
 - **INB shorted to T0.** In the lone input buffer the interleaved input and output units shared the tap track. The input has its own track with a metal 3 jog.
 - **VCTRL coupled to VDDA.** A 2.1 mm adjacent run put 180 fF between them. A VSSA track between them brings it under 10 fF.
 - **Extracted lock runs three times slower.** Magic extracts each common-centroid unit and dummy as its own device, 786 in all, and psr took 3.9 CPU-minutes against 1.1 on the schematic. layout/merge_units.py merges parallel units into fingers for the whole-circuit benches (1.8 CPU-minutes, same figures to 0.1 mdB).
+- **Capture edge moved in by the two-stage detectors.** At ss, 30 MHz a release at 524 degrees pumped the wrong way and READY never rose. Off lock, tap 4 carried only 24 mV against 43 mV on T0, and the slower edge of the BACK detector on the smaller input read as extra lag. Rd is now 6 um, which releases the loop at 510 degrees there and at 190 degrees at ff, 12 MHz, and leaves the preset row 8 degrees short at ff, 12 MHz.
 - **Preset off-centre on the extracted chain.** The extracted section nodes carry about 118 fF, and the chain lag at the preset point rose by about 20 degrees, to 542 degrees at ss, 30 MHz. Rd was shortened from 8.6 to 7.2 um.
 
 Integration
@@ -88,6 +89,7 @@ Integration
 - **Release lag unreadable.** The first precharge also shorted INB to VCM, so the chain had almost no input while VCTRL was preset and the lag printed at release was meaningless (840 degrees at ff, 12 MHz). Only the second section is shorted now, and INB settles through its own 110 kohm in 0.22 us.
 - **Slow acquisition at ss.** With the pump current equal to one TAIL UNIT's current the correction was 0.12 to 0.15 a cycle and the ss lock at 20 MHz took 3.98 us. The pump mirrors are now two to one.
 
+- **A well-centred preset voided a lock run.** At tt, 20 MHz the loop was released 7 degrees from lock, the correction-per-cycle measurement found no cycle with 10 degrees of error and stopped the post-processing, and every row of that run went unmeasured. That figure is now left out, with a message, when there is no acquisition to measure.
 - **Release lag read up to 45 degrees off.** The sine fit held the DC level constant while T4 still moved 80 mV in the four fitted cycles. The fit now takes an offset, slope and curvature over the last cycle before release, and a ramp and a settling level are in the measurement tests.
 - **Sequencer never ran.** The d_cosim model named the compiled sequencer through $ROOT inside an included subcircuit file, where the path was not expanded, and Icarus started with no ports. The model is now given by each testbench.
 - **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.
