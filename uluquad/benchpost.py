@@ -170,6 +170,16 @@ def kick():
     lock("kick")
 
 
+def last_cycles(table, freq, ready):
+    """Tap figures over the last CYCLES cycles, which must all follow READY."""
+    t = table["time"]
+    start = t[-1] - CYCLES / freq
+    if start < ready:
+        raise SystemExit(f"benchpost: READY at {ready * 1e6:.3f} us leaves under {CYCLES} cycles")
+    reference, taps = tap_fits(table, freq, start, t[-1])
+    return measure.tap_figures(reference, taps), taps
+
+
 def ramp():
     folder, freq, vdd, vddd = corner()
     table = read_wrdata(folder / "ramp.txt", ["time", "v(vddd)", "v(ready)", REFERENCE, *TAPS])
@@ -178,11 +188,7 @@ def ramp():
     supplied = measure.crossing(t, table["v(vddd)"], 0.99 * vddd, rising=True)
     lag, held = release_lag(table, freq, vddd, 0.0)
     ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True)
-    start = t[-1] - CYCLES / freq
-    if start < ready:
-        raise SystemExit(f"benchpost: READY at {ready * 1e6:.3f} us leaves under {CYCLES} cycles")
-    reference, taps = tap_fits(table, freq, start, t[-1])
-    figures = measure.tap_figures(reference, taps)
+    figures, taps = last_cycles(table, freq, ready)
 
     emit("ready_after_ramp_us", ready - supplied, 1e6)
     emit("release_lag_deg", lag)
@@ -202,11 +208,7 @@ def ifgap():
     relock = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=fall)
     if relock < back:
         raise SystemExit("benchpost: READY rose again while the IF was stopped")
-    start = t[-1] - CYCLES / freq
-    if start < relock:
-        raise SystemExit(f"benchpost: relock at {relock * 1e6:.3f} us leaves under {CYCLES} cycles")
-    reference, taps = tap_fits(table, freq, start, t[-1])
-    figures = measure.tap_figures(reference, taps)
+    figures, taps = last_cycles(table, freq, relock)
 
     emit("ready_fall_ns", fall - lost, 1e9)
     emit("relock_us", relock - back, 1e6)
