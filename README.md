@@ -40,7 +40,7 @@ The table is from the sign-off run that .ci/run made on a clean clone of commit 
 
 The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
 
-CI on 8 cores took 34 minutes of wall time on 77756b1. The README's lock run took 4.9 CPU-minutes, the sign-off of uluquad 172 CPU-minutes (1545 s wall) and that of the drawn chain 5.8 CPU-minutes (153 s wall), 183 CPU-minutes of simulation in all, over the 150 that CI must fit. .ci/run on a clean clone of the next commit with the same circuits, 440c053, ended SIGNOFF OPEN for both configurations and exited 0 in 30 minutes: the README's lock run took 6.3 CPU-minutes, the sign-off of uluquad 143 (1184 s wall) and that of the chain 5.8, 155 CPU-minutes in all, still 5 over the budget. Its figures are the table's, to the printed digits, except the detector offset (1.09 deg).
+CI on 8 cores took 34 minutes of wall time on 77756b1. The README's lock run took 4.9 CPU-minutes, the sign-off of uluquad 172 CPU-minutes (1545 s wall) and that of the drawn chain 5.8 CPU-minutes (153 s wall), 183 CPU-minutes of simulation in all, over the 150 that CI must fit. .ci/run on a clean clone of the next commit with the same circuits, 440c053, ended SIGNOFF OPEN for both configurations and exited 0 in 30 minutes: the README's lock run took 6.3 CPU-minutes, the sign-off of uluquad 143 (1184 s wall) and that of the chain 5.8, 155 CPU-minutes in all, still 5 over the budget. The figures it printed for the open rows match the table except the detector offset (1.09 deg); its other figures were not compared.
 
 ![Lock at ss, 30 MHz](doc/lock_ss_30MHz.png)
 
