@@ -4,7 +4,7 @@
 * A copy of the VCM branch at half its current, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
-XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=6 mult=1 $ Rd, about 60 mV, sets gm = Is / (4 Iref Rd)
+XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=6 mult=1 $ Rd, about 55 mV, sets gm = Is / (4 Iref Rd)
 XRS VIN VS VSSA sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ twice the VCM resistor at half the current
 XMD VS VS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCM diode density
 
@@ -23,7 +23,7 @@ XIS Y PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.3
 * SERVO AMPLIFIER
 XA1 MA VR SA VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ large pair for offset
 XA2 Z Y SB VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, Y inverting at Z
-XRA SA TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 1 MHz
+XRA SA TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 2 MHz
 XRB SB TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ matched half
 XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror, large because the degeneration refers its mismatch to the input
 XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half
