@@ -42,7 +42,7 @@ CT4 tap4 0 100f
 XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err vctrl vdda 0 vddd 0 uq_core
 
 .options klu
-.tran {1/(f_if*200)} {t_stop} 0 {1/(f_if*200)}
+.tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}
 
 .control
 set num_threads=1

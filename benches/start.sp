@@ -9,11 +9,13 @@ uq_bias start-up inside the core from supply ramps, supply order and power-down 
 * SUPPLIES
 * VDDD first, then a 20 us VDDA ramp with PD_N high; VDDA off and a 1 us ramp;
 * VDDD off, then back while VDDA is up; two 2 us PD_N pulses.
-VDDA vdda 0 dc {vdd} pwl(0 0 5u 0 25u {vdd} 35u {vdd} 35.1u 0 45u 0 46u {vdd})
-VDDD vddd 0 dc {vddd} pwl(0 0 1u {vddd} 60u {vddd} 60.1u 0 70u 0 70.2u {vddd})
+* Each powered hold is kept short, because the idle core costs about twenty
+* times the time steps of a switched-off one.
+VDDA vdda 0 dc {vdd} pwl(0 0 5u 0 25u {vdd} 29u {vdd} 29.1u 0 39u 0 40u {vdd})
+VDDD vddd 0 dc {vddd} pwl(0 0 1u {vddd} 45u {vddd} 45.1u 0 55u 0 55.2u {vddd})
 
 * PD_N FOLLOWS VDDD, WITH TWO PULSES
-VPD pd_src 0 dc {vddd} pwl(0 0 1u {vddd} 60u {vddd} 60.1u 0 70u 0 70.2u {vddd} 85u {vddd} 85.1u 0 87u 0 87.1u {vddd} 97u {vddd} 97.1u 0 99u 0 99.1u {vddd})
+VPD pd_src 0 dc {vddd} pwl(0 0 1u {vddd} 45u {vddd} 45.1u 0 55u 0 55.2u {vddd} 60u {vddd} 60.1u 0 62u 0 62.1u {vddd} 67u {vddd} 67.1u 0 69u 0 69.1u {vddd})
 RPD pd_src pd_n 100
 
 * SEQUENCER IN RESET
@@ -57,7 +59,7 @@ end
 set iop_value = "$&iop"
 destroy all
 
-tran 20n 110u
+tran 20n 74u
 let iop = $iop_value
 let iref = i(vim)
 let i1 = -1
@@ -65,11 +67,11 @@ let i2 = -1
 let i3 = -1
 let i4 = -1
 let i5 = -1
-meas tran i1 avg iref from=32u to=34u
-meas tran i2 avg iref from=56u to=58u
-meas tran i3 avg iref from=80u to=82u
-meas tran i4 avg iref from=93u to=95u
-meas tran i5 avg iref from=106u to=108u
+meas tran i1 avg iref from=27u to=29u
+meas tran i2 avg iref from=44u to=45u
+meas tran i3 avg iref from=59u to=60u
+meas tran i4 avg iref from=66u to=67u
+meas tran i5 avg iref from=73u to=74u
 let r = vector(5)
 let r[0] = i1/iop
 let r[1] = i2/iop
@@ -91,18 +93,18 @@ let t1 = -1
 let t2 = -1
 let t3 = -1
 let t4 = -1
-meas tran t1 when band=0.05 cross=last from=35.1u to=55u
-meas tran t2 when band=0.05 cross=last from=70.2u to=84u
-meas tran t3 when band=0.05 cross=last from=87.1u to=96u
-meas tran t4 when band=0.05 cross=last from=99.1u to=109u
+meas tran t1 when band=0.05 cross=last from=29.1u to=45u
+meas tran t2 when band=0.05 cross=last from=55.2u to=60u
+meas tran t3 when band=0.05 cross=last from=62.1u to=67u
+meas tran t4 when band=0.05 cross=last from=69.1u to=74u
 if t1 < 0 or t2 < 0 or t3 < 0 or t4 < 0
   echo "a start-up never entered the 5% band"
   quit 1
 end
-let ts[0] = (t1 - 45u)*1e6
-let ts[1] = (t2 - 70.2u)*1e6
-let ts[2] = (t3 - 87.1u)*1e6
-let ts[3] = (t4 - 99.1u)*1e6
+let ts[0] = (t1 - 39u)*1e6
+let ts[1] = (t2 - 55.2u)*1e6
+let ts[2] = (t3 - 62.1u)*1e6
+let ts[3] = (t4 - 69.1u)*1e6
 let k = 0
 while k lt 4
   let x = ts[k]

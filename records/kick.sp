@@ -1,4 +1,4 @@
-uluquad lock with VCTRL held at VDDA into PRESET
+uluquad lock with VCTRL held off its preset into PRESET
 
 .include $ROOT/spice/uq_gates.sp
 .include $ROOT/spice/uq_section.sp
@@ -10,6 +10,7 @@ uluquad lock with VCTRL held at VDDA into PRESET
 
 .param f_if = {freq}
 .param t_wake = 0.5u
+.param v_kick = {vdd}
 .param t_stop = {t_wake + 6u + 12/f_if}
 
 * SUPPLIES
@@ -20,11 +21,12 @@ VDDD vddd 0 pwl(0 0 0.2u {vddd})
 VPD pd_src 0 pwl(0 0 {t_wake} 0 {t_wake + 100p} {vddd})
 RPD pd_src pd_n 100
 
-* VCTRL AT VDDA
-* A bench switch holds the loop node at VDDA, as a loop run away to the rail
-* would leave it, until 0.3 us after PD_N rises, well into PRESET.
+* VCTRL HELD AT V_KICK
+* A bench switch holds the loop node at v_kick (VDDA unless set), as a loop run
+* away to the rail would leave it, until 0.3 us after PD_N rises, well into PRESET.
 VKICK kick 0 pwl(0 1 {t_wake + 0.3u} 1 {t_wake + 0.3u + 1n} 0)
-SKICK vdda xdut.vctrl kick 0 kickswitch
+VHOLD hold 0 pwl(0 0 0.2u {v_kick})
+SKICK hold xdut.vctrl kick 0 kickswitch
 .model kickswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
 * IF SOURCE, 100 MVPP FROM 1 KOHM
@@ -40,7 +42,7 @@ CT4 tap4 0 100f
 XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
 
 .options klu
-.tran {1/(f_if*200)} {t_stop} 0 {1/(f_if*200)}
+.tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}
 
 .control
 set num_threads=1

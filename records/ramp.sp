@@ -32,7 +32,7 @@ CT4 tap4 0 100f
 XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
 
 .options klu
-.tran {1/(f_if*200)} {t_stop} 0 {1/(f_if*200)}
+.tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}
 
 .control
 set num_threads=1
