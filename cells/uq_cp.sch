@@ -323,6 +323,24 @@ C {lab_pin.sym} 80 2840 0 0 {name=l205 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 120 2870 0 1 {name=l206 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 2840 0 1 {name=l207 sig_type=std_logic lab=VSSA}
 T {VCTRL to VSSA} 160 2830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2840 0 0 {name=M53 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2810 0 1 {name=l208 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 500 2840 0 0 {name=l209 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 540 2870 0 1 {name=l210 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 540 2840 0 1 {name=l211 sig_type=std_logic lab=VSSA}
+T {inverter} 580 2830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2840 0 0 {name=M54 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2810 0 1 {name=l212 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 920 2840 0 0 {name=l213 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 960 2870 0 1 {name=l214 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 960 2840 0 1 {name=l215 sig_type=std_logic lab=VDDA}
+T {inverter} 1000 2830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2840 0 0 {name=M55 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2810 0 1 {name=l216 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1340 2840 0 0 {name=l217 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1380 2870 0 1 {name=l218 sig_type=std_logic lab=R}
+C {lab_pin.sym} 1380 2840 0 1 {name=l219 sig_type=std_logic lab=VDDA}
+T {R to VDDA, else its diode charges the mirror gates for microseconds} 1420 2830 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=UP}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=UPB}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=DN}

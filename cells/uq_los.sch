@@ -11,12 +11,12 @@ C {lab_pin.sym} 80 40 0 0 {name=l1 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 120 70 0 1 {name=l2 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 120 40 0 1 {name=l3 sig_type=std_logic lab=VSSD}
 T {the only load on REF} 160 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 40 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 40 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 540 10 0 1 {name=l4 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 500 40 0 0 {name=l5 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 540 70 0 1 {name=l6 sig_type=std_logic lab=refb}
 C {lab_pin.sym} 540 40 0 1 {name=l7 sig_type=std_logic lab=VDDD}
-T {the only load on REF} 580 30 0 0 0.25 0.25 {}
+T {the only load on REF, high-Vt as in uq_inv} 580 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 40 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 10 0 1 {name=l8 sig_type=std_logic lab=refa}
 C {lab_pin.sym} 920 40 0 0 {name=l9 sig_type=std_logic lab=refb}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 920 1640 0 0 {name=l121 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 960 1670 0 1 {name=l122 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 960 1640 0 1 {name=l123 sig_type=std_logic lab=VSSD}
 T {min} 1000 1630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1640 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1360 1640 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1380 1610 0 1 {name=l124 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1340 1640 0 0 {name=l125 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1380 1670 0 1 {name=l126 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 1380 1640 0 1 {name=l127 sig_type=std_logic lab=VDDD}
-T {min} 1420 1630 0 0 0.25 0.25 {}
+T {min, high-Vt because it is off in power-down} 1420 1630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1840 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1810 0 1 {name=l128 sig_type=std_logic lab=LOS}
 C {lab_pin.sym} 80 1840 0 0 {name=l129 sig_type=std_logic lab=h2}

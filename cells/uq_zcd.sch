@@ -245,12 +245,12 @@ C {lab_pin.sym} 920 2640 0 0 {name=l146 sig_type=std_logic lab=d}
 C {lab_pin.sym} 960 2670 0 1 {name=l147 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 960 2640 0 1 {name=l148 sig_type=std_logic lab=VSSD}
 T {min} 1000 2630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 2640 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1360 2640 0 0 {name=M26 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1380 2610 0 1 {name=l149 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 1340 2640 0 0 {name=l150 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1380 2670 0 1 {name=l151 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1380 2640 0 1 {name=l152 sig_type=std_logic lab=VDDD}
-T {balanced edges} 1420 2630 0 0 0.25 0.25 {}
+T {balanced edges, high-Vt because it is off in power-down} 1420 2630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2840 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2810 0 1 {name=l153 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 80 2840 0 0 {name=l154 sig_type=std_logic lab=h}
