@@ -25,6 +25,9 @@ Reference and pump
 - **VPRE 5 to 8 mV low.** The replica TAIL UNIT sat at a Vds of 1.4 V. A diode-connected device in series brings its Vds to about its Vgs.
 - **Preset multiple of 1.2 Iref per TAIL UNIT.** VPRE came out at 0.73 V at tt against a 20 MHz lock point of 0.63 V, which put the preset point near 40 MHz. The preset current is now Iref/4 per TAIL UNIT, from a stack of four PB units.
 
+- **Pump mirror floating in power-down.** Only VCTRL and NB were pulled to their rails, so the diode-connected mirror PMOS charged the large mirror gates through its own subthreshold current, and the mirrors copied it eight times: 0.83 uA 1 us after PD at ff, 85 C, still falling. A PMOS on a local PD inverter now holds the diode node at VDDA, and the pump draws 9 nA there.
+- **Standard-Vt logic PMOS leaked at the fast corner.** A minimum-length standard-Vt PMOS leaks 31 nA when off at ff, 85 C, and about 30 gates with their PMOS off in power-down added 0.9 uA. Those PMOS are high-Vt, 1.5 times wider in the PFD, so that its window stays within 0.01 ns. The macro draws 0.33 uA in power-down at ff, 85 C (wake, commit 5ff30bb).
+
 Preset
 ------
 
@@ -68,6 +71,11 @@ Three attempts at the 30 dB supply rejection row are recorded here. None is in t
 - **Mirror L=1.5 and a standard-Vt mirror.** The section injection improved to -38 dB, but together with the other changes the stage gain rose to 0.8 dB at ff, three times over on one tap pair.
 - **Native cascode on the pair.** A nfet_03v3_nvt cascode between M1 and the mirror, gate on the section node, took VCM ripple from -43 to -51 dB and gave 32.5 to 34.7 dB on the worst tap at every corner. Its output resistance raised the stage gain to +0.28 dB in the lock bench, so the worst tap pair read 0.85 dB at tt against 1.0, and the thick-oxide devices would need a new drawn chain. A cascode gate on the buffer's output cut its phase margin to 60.6 degrees, so there the gate went on the input.
 - **A 10 pF VCM capacitor.** Five times the VCM capacitance took the worst tap at tt, 30 MHz from 24.6 to 27.2 dB on the schematic, which is not enough alone, and it was not kept because it slows the VCM settle at wake-up.
+
+Mismatch of the sections
+------------------------
+
+- **Larger devices for section matching.** The section bench gave a stage error of 0.62 degrees at 1 sigma (30 samples, tt, 20 MHz, schematic, commit c14b58e, with the OTA netlists edited for each trial). Four times the tail area gave 0.54, four times the pair area 0.60, four times the mirror width 0.67 and four times the mirror area, with W and L doubled, 0.41. The stage error follows the OTA's own gain more than the threshold mismatch of any one pair. The longer mirror raised the stage gain by 0.9 dB, and a weaker tunable OTA (tail W=15 in place of 20, floor L=10 as in the load) brought it back, but the slower mirror pole spread the stage gain from 12 to 30 MHz by 0.44 dB at tt, against 0.15 dB in stage_flatness. The mirrors stay at L=1.
 
 Drawn chain
 -----------
