@@ -171,10 +171,10 @@ Figures named as from the sign-off run come from the .ci/run sign-off of commit 
 - Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.04 to 0.12 dB over the three corners, and the lock runs a worst amplitude balance of 0.52 dB (ff, 20 MHz).
 - Finding 2: in the sign-off run ``ota_gm`` reached 366 to 462 uS with the tail 165 to 339 mV above Vdsat at 330 uS, biased from uq_bias.
 - Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 89 to 91 degrees.
-- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran on commit a840b26, with the first detectors and the schematic chain: the preset lag was 310 and 518 degrees at ss, 85 C, 204 and 410 at ff, -40 C, 317 and 524 with VDDD 0.18 V above VDDA at ss and 198 and 402 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz, and all eight lock runs reached READY with tap 4 within 0.81 degrees. They were not run again on the extracted chain.
-- Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit dc77e2c, ss, 30 MHz) held VCTRL at VDDA until 0.3 us into PRESET and locked in 2.79 us with tap 4 at 0.01 degrees. A lock started from VCTRL at 0.3 V at release and a retry after a failed acquisition were not run.
+- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran again on commit 1efa208 with the chain extracted. The preset lag was 283 and 500 degrees at ss, 85 C, 182 and 382 at ff, -40 C, 287 and 502 with VDDD 0.18 V above VDDA at ss, and 182 and 382 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz. All eight lock runs reached READY after releasing the loop at 190 to 509 degrees, with tap 4 within 1.18 degrees, the worst pair within 1.33 degrees and the balance within 0.73 dB.
+- Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit c14b58e, ss, 30 MHz, chain extracted) held VCTRL at VDDA until 0.3 us into PRESET and locked in 3.02 us with tap 4 at 0.31 degrees. Held at 0.3 V (``--at v_kick=0.3``) it locked in the same 3.02 us with tap 4 at 0.31 degrees.
 - Finding 6: ``pfd_skew`` in the sign-off run gave a window of 0.38 ns (ff) to 0.66 ns (ss). The ff, -40 C crossing gave 0.342 ns, under the 0.35 ns of the fast-corner row, which that crossing does not sign.
-- Finding 7: ``los`` asserted LOS 152 to 253 ns after the last REF edge. The recorded run ``ifgap`` (commit dc77e2c, tt, 20 MHz) stopped the IF for 2 us after READY: READY fell 196 ns later and rose again 1.53 us after the IF returned, with tap 4 at 0.02 degrees. The 100 us supply ramp with PD_N high (``ramp``) was started on the final design and stopped after 45 minutes, before it finished, so that the last CI run had the machine; it has no result.
+- Finding 7: ``los`` asserted LOS 152 to 253 ns after the last REF edge. The recorded run ``ifgap`` (commit dc77e2c, tt, 20 MHz) stopped the IF for 2 us after READY: READY fell 196 ns later and rose again 1.53 us after the IF returned, with tap 4 at 0.02 degrees. The 100 us supply ramp with PD_N high (``ramp``, commit 1efa208, tt, 20 MHz) ended locked, with tap 4 at 0.02 degrees, the worst pair at 0.23 degrees and the balance at 0.25 dB. On the way READY first rose at 66.5 us with VDDD at 1.20 V, fell 1.4 us later as the supplies kept rising, and rose for good at 81.0 us with VDDD at 1.46 V, 18 us before the supplies reached 99%. The co-simulated sequencer left reset near 22 us, with VDDD at about 0.4 V, and timed out twice before the preset had the headroom to work. Nothing holds the sequencer in reset below the operating supply range.
 - Finding 8: the lock runs of the sign-off printed a correction of 0.21 to 0.33 a cycle wherever the loop was released more than 10 degrees from lock.
 - Findings 9 and 21: ``psr`` in the sign-off run gave 21.2 to 23.9 dB on TAP1 and TAP3 against 30, and the row is open. The ``section`` bench at tt, 20 MHz (commit 5e9f80d) printed -27.7 dB of VDDA injection from each section and -34.5 dB from each buffer.
 - Findings 10 and 23: the sign-off of uluquad took 172 CPU-minutes (1545 s on 8 cores) and that of the drawn chain 5.8, with 4.9 more for the README's lock run, 183 in all against 150. The extracted chain costs about 1.7 times the schematic's CPU time in a psr run after merging its units, and 3.5 times before.
