@@ -65,12 +65,13 @@ Detectors, PFD and loss of signal
 Supply rejection of the chain
 -----------------------------
 
-Three attempts at the 30 dB supply rejection row are recorded here. None is in the drawn chain, which keeps the first-cut OTAs (26.9 dB at tt, 30 MHz, extracted).
+The attempts at the 30 dB supply rejection row are recorded here. None is in the drawn chain, which keeps the first-cut OTAs (26.9 dB at tt, 30 MHz, extracted).
 
 - **Longer pair and mirror channels.** The NMOS low-Vt intrinsic gain stayed near 90 to 115 in weak inversion, and the wider pairs coupled VDDA into VCM through the pair's gate-drain overlap, because M1 has VCM on its gate and the mirror node on its drain. The worst tap fell to 22.8 dB.
 - **Mirror L=1.5 and a standard-Vt mirror.** The section injection improved to -38 dB, but together with the other changes the stage gain rose to 0.8 dB at ff, three times over on one tap pair.
 - **Native cascode on the pair.** A nfet_03v3_nvt cascode between M1 and the mirror, gate on the section node, took VCM ripple from -43 to -51 dB and gave 32.5 to 34.7 dB on the worst tap at every corner. Its output resistance raised the stage gain to +0.28 dB in the lock bench, so the worst tap pair read 0.85 dB at tt against 1.0, and the thick-oxide devices would need a new drawn chain. A cascode gate on the buffer's output cut its phase margin to 60.6 degrees, so there the gate went on the input.
 - **A 10 pF VCM capacitor.** Five times the VCM capacitance took the worst tap at tt, 30 MHz from 24.6 to 27.2 dB on the schematic, which is not enough alone, and it was not kept because it slows the VCM settle at wake-up.
+- **Native cascode with the tune ratio trimmed again.** On the section bench (schematic, commit c14b58e with the cells of the cascode trial, the tunable OTA's tail at W=17 and its floor at L=9) each section injected -32.6 to -34.9 dB and each buffer -39.5 to -41.5 dB at the 12 and 30 MHz lock points over the three corners. The stage gain was -0.25 to +0.17 dB, flat within 0.04 to 0.15 dB from 12 to 30 MHz, against -0.13 to +0.20 dB for the drawn OTAs, and the stage error 0.68 degrees at 1 sigma (30 samples, tt). It is not adopted yet, because its native devices are thick-oxide and the layout script does not draw them, and supply_rejection was not run on the whole circuit with it.
 
 Mismatch of the sections
 ------------------------
