@@ -13,7 +13,8 @@ set track_space 60
 set abut_gap 300
 set ring_gap 64
 set cell_margin 150
-set globals {VDDA VSSA VCTRL NB VCM PD TLINE} ;# VSSA shields VCTRL from VDDA
+set globals {VDDA VSSA VCTRL NB PD TLINE} ;# VSSA shields VCTRL from VDDA
+set shielded {VCM} ;# below the lanes, behind a VSSA track
 set power_nets {VSSA VDDA}
 
 # NETLISTS
@@ -246,8 +247,13 @@ proc ota_row {cell prefix nets mirrored} {
 # resistor heads on metal 3, capacitor plates on metal 4, so two nets never
 # cross on one layer. Global nets and TLINE run the full width so that cells
 # abut, and the cell's input and output share TLINE from either edge.
-proc build_row {cell units tline_in tline_out {names {}}} {
-    global abut_gap ring_gap cell_margin globals power_nets channel_gap track_width power_width track_space
+# VCM runs under the lanes behind a VSSA shield, so that only its own gate
+# drops cross other nets. Drops that crossed it put IF ripple on every
+# section's reference, most of it from the dummy detectors' inner nodes.
+# A split pair {left right} ends the track of left at its last drop and runs
+# right on from its first drop, at the same height.
+proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
+    global abut_gap ring_gap cell_margin globals shielded power_nets channel_gap track_width power_width track_space
 
     foreach unit $units {
         device {*}[lrange $unit 0 1]
@@ -319,7 +325,7 @@ proc build_row {cell units tline_in tline_out {names {}}} {
     }
     set lanes {}
     foreach net [lsort [dict keys $spans]] {
-        if {[dict exists $track $net]} continue
+        if {[dict exists $track $net] || $net in [dict values $split]} continue
         lassign [dict get $spans $net] lo hi
         set lane 0
         while {$lane < [llength $lanes] && [lindex $lanes $lane] > $lo - 200} {incr lane}
@@ -327,14 +333,38 @@ proc build_row {cell units tline_in tline_out {names {}}} {
         dict set track $net [list [expr {$y - $track_width / 2 - $lane * ($track_width + $track_space)}] $track_width]
     }
 
+    # SHIELDED TRACKS
+    # The first cell built sets their height for every cell, so it must be
+    # the one with the deepest lanes.
+    set lowest [tcl::mathfunc::min {*}[lmap {net place} $track {
+        expr {[lindex $place 0] - [lindex $place 1] / 2}}]]
+    if {![info exists ::floor]} {
+        set ::floor [expr {$lowest - $track_space}]
+    } elseif {$lowest - $track_space < $::floor} {
+        error "$cell has lanes below the VCM shield"
+    }
+    set shield [expr {$::floor - $track_width / 2}]
+    set y [expr {$::floor - $track_width - $track_space}]
+    foreach net $shielded {
+        dict set track $net [list [expr {$y - $track_width / 2}] $track_width]
+        set y [expr {$y - $track_width - $track_space}]
+    }
+    dict for {before after} $split {
+        dict set track $after [dict get $track $before]
+    }
+
     # TRACKS
     foreach net [dict keys $track] {
         lassign [dict get $track $net] center width
         set top [expr {$center + $width / 2}]
         set bottom [expr {$center - $width / 2}]
-        if {$net eq $tline_in && $net eq $tline_out} {
+        if {[dict exists $split $net]} {
+            paintbox metal2 0 $bottom [expr {[lindex [dict get $spans $net] 1] + 40}] $top
+        } elseif {$net in [dict values $split]} {
+            paintbox metal2 [expr {[lindex [dict get $spans $net] 0] - 40}] $bottom $right $top
+        } elseif {$net eq $tline_in && $net eq $tline_out} {
             paintbox metal2 0 $bottom $right $top
-        } elseif {$net in $globals} {
+        } elseif {$net in $globals || $net in $shielded} {
             if {$net eq "TLINE"} continue
             paintbox metal2 0 $bottom $right $top
         } elseif {$net eq $tline_in} {
@@ -349,6 +379,8 @@ proc build_row {cell units tline_in tline_out {names {}}} {
             paintbox metal2 [expr {$lo - 40}] $bottom [expr {$hi + 40}] $top
         }
     }
+
+    paintbox metal2 0 [expr {$shield - $track_width / 2}] $right [expr {$shield + $track_width / 2}]
 
     set ::tracks($cell) $track
     set ::spans($cell) $spans
@@ -371,10 +403,19 @@ proc build_row {cell units tline_in tline_out {names {}}} {
     }
 
     # DROPS
+    # The first ground drop of a cell goes on down to tie the shield.
+    set tied 0
     foreach drop $drops {
         lassign $drop net layer x1 x2 ytop
         set center [lindex [dict get $track $net] 0]
         set middle [expr {($x1 + $x2) / 2}]
+        if {$net eq "VSSA" && $layer eq "metal1" && !$tied} {
+            set tied 1
+            paintbox metal1 $x1 [expr {$shield - 32}] $x2 $center
+            paintbox metal1 [expr {$middle - 32}] [expr {$shield - 32}] [expr {$middle + 32}] [expr {$shield + 32}]
+            paintbox via1 [expr {$middle - 26}] [expr {$shield - 26}] [expr {$middle + 26}] [expr {$shield + 26}]
+            paintbox metal2 [expr {$middle - 32}] [expr {$shield - 32}] [expr {$middle + 32}] [expr {$shield + 32}]
+        }
         switch $layer {
             metal1 {
                 paintbox metal1 $x1 [expr {$center - 32}] $x2 $ytop
@@ -404,19 +445,8 @@ proc build_row {cell units tline_in tline_out {names {}}} {
 }
 
 # CELLS
-set common [dict create VCTRL VCTRL NB NB VDDA VDDA VSSA VSSA]
-set tune [ota_row uq_ota_tune tune [dict merge $common {INP VCM INN IN OUT X}] 0]
-set capacitor [single uq_section XC1 section {OUT X IN IN}]
-set load [ota_row uq_ota load [dict merge $common {INP VCM INN X OUT X}] 1]
-set buffer [ota_row uq_buf buffer [dict merge $common {IN X OUT OUT}] 0]
-set cell_width(uq_stage) [build_row uq_stage [concat $tune $capacitor $load $buffer] IN OUT X]
-
-set buffer [ota_row uq_buf buffer [dict merge $common {IN IN OUT OUT}] 0]
-set cell_width(uq_input) [build_row uq_input $buffer IN OUT]
-
-set cell_width(uq_tap_load) [build_row uq_tap_load [single uq_chain XC0 tap {T0 T VSSA VSSA}] T T]
-
-# Capacitors first, then the substrate-ringed devices, then the n-well ones.
+# The detector load has the deepest lanes, so it is built first. Capacitors
+# go first in it, then the substrate-ringed devices, then the n-well ones.
 set detector [dict create IN T PD PD VDDA VDDA VSSA VSSA]
 set order {}
 foreach kind {cap {nfet res} pfet} {
@@ -432,12 +462,28 @@ foreach name $order {
 }
 set cell_width(uq_detector_load) [build_row uq_detector_load $units T T]
 
+set common [dict create VCTRL VCTRL NB NB VDDA VDDA VSSA VSSA]
+set tune [ota_row uq_ota_tune tune [dict merge $common {INP VCM INN IN OUT X}] 0]
+set capacitor [single uq_section XC1 section {OUT X IN IN}]
+set load [ota_row uq_ota load [dict merge $common {INP VCM INN X OUT X}] 1]
+set buffer [ota_row uq_buf buffer [dict merge $common {IN X OUT OUT}] 0]
+set cell_width(uq_stage) [build_row uq_stage [concat $tune $capacitor $load $buffer] IN OUT X]
+
+set buffer [ota_row uq_buf buffer [dict merge $common {IN IN OUT OUT}] 0]
+set cell_width(uq_input) [build_row uq_input $buffer IN OUT]
+
+set cell_width(uq_tap_load) [build_row uq_tap_load [single uq_chain XC0 tap {T0 T VSSA VSSA}] T T]
+
+set filter [dict create VCM VCM VCM5 VCM5 VSSA VSSA]
+set units [concat {*}[lmap name {XRF1 XRF2 XCF} {single uq_chain $name filter $filter}]]
+set cell_width(uq_vcm_filter) [build_row uq_vcm_filter $units T T VCM5 {VCM VCM5}]
+
 # CHAIN
 load uq_chain
 set x 0
 set places {}
 foreach cell {uq_input uq_tap_load uq_stage uq_detector_load uq_stage uq_detector_load
-        uq_stage uq_detector_load uq_stage uq_stage uq_tap_load} {
+        uq_stage uq_detector_load uq_stage uq_vcm_filter uq_stage uq_tap_load} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent $x 0
     lappend places [list $cell $x]
