@@ -14,7 +14,7 @@ set abut_gap 300
 set ring_gap 64
 set cell_margin 150
 set globals {VDDA VSSA VCTRL NB PD TLINE} ;# VSSA shields VCTRL from VDDA
-set shielded {VCM} ;# below the lanes, behind a VSSA track
+set shielded {VCM} ;# below the lanes, between VSSA tracks
 set power_nets {VSSA VDDA}
 
 # NETLISTS
@@ -247,7 +247,7 @@ proc ota_row {cell prefix nets mirrored} {
 # resistor heads on metal 3, capacitor plates on metal 4, so two nets never
 # cross on one layer. Global nets and TLINE run the full width so that cells
 # abut, and the cell's input and output share TLINE from either edge.
-# VCM runs under the lanes behind a VSSA shield, so that only its own gate
+# VCM runs under the lanes between two VSSA shields, so that only its own gate
 # drops cross other nets. Drops that crossed it put IF ripple on every
 # section's reference, most of it from the dummy detectors' inner nodes.
 # A split pair {left right} ends the track of left at its last drop and runs
@@ -349,6 +349,8 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
         dict set track $net [list [expr {$y - $track_width / 2}] $track_width]
         set y [expr {$y - $track_width - $track_space}]
     }
+    set base_shield [expr {$y - $track_width / 2}]
+    set ::shields [list $shield $base_shield]
     dict for {before after} $split {
         dict set track $after [dict get $track $before]
     }
@@ -380,7 +382,9 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
         }
     }
 
-    paintbox metal2 0 [expr {$shield - $track_width / 2}] $right [expr {$shield + $track_width / 2}]
+    foreach level $::shields {
+        paintbox metal2 0 [expr {$level - $track_width / 2}] $right [expr {$level + $track_width / 2}]
+    }
 
     set ::tracks($cell) $track
     set ::spans($cell) $spans
@@ -403,7 +407,7 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
     }
 
     # DROPS
-    # The first ground drop of a cell goes on down to tie the shield.
+    # The first ground drop of a cell goes on down to tie both shields.
     set tied 0
     foreach drop $drops {
         lassign $drop net layer x1 x2 ytop
@@ -411,10 +415,12 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
         set middle [expr {($x1 + $x2) / 2}]
         if {$net eq "VSSA" && $layer eq "metal1" && !$tied} {
             set tied 1
-            paintbox metal1 $x1 [expr {$shield - 32}] $x2 $center
-            paintbox metal1 [expr {$middle - 32}] [expr {$shield - 32}] [expr {$middle + 32}] [expr {$shield + 32}]
-            paintbox via1 [expr {$middle - 26}] [expr {$shield - 26}] [expr {$middle + 26}] [expr {$shield + 26}]
-            paintbox metal2 [expr {$middle - 32}] [expr {$shield - 32}] [expr {$middle + 32}] [expr {$shield + 32}]
+            paintbox metal1 $x1 [expr {$base_shield - 32}] $x2 $center
+            foreach level $::shields {
+                paintbox metal1 [expr {$middle - 32}] [expr {$level - 32}] [expr {$middle + 32}] [expr {$level + 32}]
+                paintbox via1 [expr {$middle - 26}] [expr {$level - 26}] [expr {$middle + 26}] [expr {$level + 26}]
+                paintbox metal2 [expr {$middle - 32}] [expr {$level - 32}] [expr {$middle + 32}] [expr {$level + 32}]
+            }
         }
         switch $layer {
             metal1 {
@@ -479,15 +485,105 @@ set units [concat {*}[lmap name {XRF1 XRF2 XCF} {single uq_chain $name filter $f
 set cell_width(uq_vcm_filter) [build_row uq_vcm_filter $units T T VCM5 {VCM VCM5}]
 
 # CHAIN
+# One stage a row, each row below the one before. Every tap leaves its row on
+# the right, runs back through the channel above the next row and enters that
+# row from the left, so that T0 to T4 carry the same wire. The return runs in
+# the middle of the channel, clear of the VCM track above and of the detector
+# tops below. The global tracks meet vertical straps at the left edge.
+set rows {
+    {uq_input uq_tap_load}
+    {uq_stage uq_detector_load}
+    {uq_stage uq_detector_load}
+    {uq_stage uq_detector_load}
+    {uq_stage}
+    {uq_vcm_filter uq_stage uq_tap_load}
+}
+set channel 2000
+set turn_x -300
+
+foreach cell [lsort -unique [concat {*}$rows]] {
+    load $cell
+    select top cell
+    set extent($cell) [box values]
+}
+
 load uq_chain
-set x 0
 set places {}
-foreach cell {uq_input uq_tap_load uq_stage uq_detector_load uq_stage uq_detector_load
-        uq_stage uq_detector_load uq_stage uq_vcm_filter uq_stage uq_tap_load} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x 0
-    lappend places [list $cell $x]
-    set x [expr {$x + $cell_width($cell)}]
+set offsets {}
+set bottoms {}
+set ends {}
+set y 0
+foreach row $rows {
+    set top [tcl::mathfunc::max {*}[lmap cell $row {lindex $extent($cell) 3}]]
+    if {$offsets ne ""} {
+        set y [expr {[lindex $offsets end] + [lindex $bottoms end] - $channel - $top}]
+    }
+    set x 0
+    foreach cell $row {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x $y
+        lappend places [list $cell $x $y]
+        set x [expr {$x + $cell_width($cell)}]
+    }
+    lappend offsets $y
+    lappend bottoms [tcl::mathfunc::min {*}[lmap cell $row {lindex $extent($cell) 1}]]
+    lappend ends $x
+}
+set exit_x [expr {[tcl::mathfunc::max {*}$ends] + 300}]
+
+proc via2_at {x y} {
+    paintbox via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+# TAP TURNS
+set tap_y [lindex [dict get $tracks(uq_input) TLINE] 0]
+foreach upper [lrange $offsets 0 end-1] lower [lrange $offsets 1 end] \
+        bottom [lrange $bottoms 0 end-1] end [lrange $ends 0 end-1] {
+    set from [expr {$upper + $tap_y}]
+    set to [expr {$lower + $tap_y}]
+    set middle [expr {$upper + $bottom - $channel / 2}]
+    paintbox metal2 [expr {$end - 40}] [expr {$from - 40}] [expr {$exit_x + 40}] [expr {$from + 40}]
+    paintbox metal3 [expr {$exit_x - 40}] [expr {$middle - 40}] [expr {$exit_x + 40}] [expr {$from + 40}]
+    paintbox metal2 [expr {$turn_x - 40}] [expr {$middle - 40}] [expr {$exit_x + 40}] [expr {$middle + 40}]
+    paintbox metal3 [expr {$turn_x - 40}] [expr {$to - 40}] [expr {$turn_x + 40}] [expr {$middle + 40}]
+    paintbox metal2 [expr {$turn_x - 40}] [expr {$to - 40}] 40 [expr {$to + 40}]
+    foreach {x y} [list $exit_x $from $exit_x $middle $turn_x $middle $turn_x $to] {
+        via2_at $x $y
+    }
+}
+
+# GLOBAL STRAPS
+# VSSA runs next to the tap descents and VCM farthest from them. The VSSA
+# strap also takes both shields of every row.
+set strap_nets {VSSA VDDA VCTRL NB PD VCM}
+set cursor [expr {$turn_x - 200}]
+foreach net $strap_nets {
+    set width [expr {$net in $power_nets ? $power_width : $track_width}]
+    set strap($net) [list [expr {$cursor - $width}] $cursor]
+    set cursor [expr {$cursor - $width - 100}]
+}
+set left [expr {$cursor - 100}]
+set levels {}
+foreach net $strap_nets {
+    lappend levels {*}[lmap {center width} [dict get $tracks(uq_input) $net] {list $net $center $width}]
+}
+foreach level $::shields {
+    lappend levels [list VSSA $level $track_width]
+}
+set high [expr {[lindex $offsets 0] + [tcl::mathfunc::max {*}[lmap level $levels {lindex $level 1}]] + 100}]
+set low [expr {[lindex $offsets end] + [tcl::mathfunc::min {*}[lmap level $levels {lindex $level 1}]] - 100}]
+foreach net $strap_nets {
+    lassign $strap($net) x1 x2
+    paintbox metal3 $x1 $low $x2 $high
+}
+foreach offset $offsets {
+    foreach level $levels {
+        lassign $level net center width
+        set y [expr {$offset + $center}]
+        paintbox metal2 $left [expr {$y - $width / 2}] 40 [expr {$y + $width / 2}]
+        lassign $strap($net) x1 x2
+        via2_at [expr {($x1 + $x2) / 2}] $y
+    }
 }
 
 # PORTS
@@ -498,16 +594,17 @@ proc port_label {name x y width} {
 }
 
 foreach net {VSSA VDDA VCTRL NB VCM PD} {
-    port_label $net 0 {*}[dict get $tracks(uq_input) $net]
+    lassign [dict get $tracks(uq_input) $net] center width
+    port_label $net $left [expr {[lindex $offsets 0] + $center}] $width
 }
-port_label INB 0 {*}[dict get $tracks(uq_input) TLINE]
+port_label INB 0 [expr {[lindex $offsets 0] + $tap_y}] $track_width
 set taps [lmap place $places {
-    expr {[lindex $place 0] in {uq_tap_load uq_detector_load} ? [lindex $place 1] : [continue]}
+    expr {[lindex $place 0] in {uq_tap_load uq_detector_load uq_vcm_filter} ? [lrange $place 1 2] : [continue]}
 }]
-foreach tap {T0 T1 T2 T3} start [lrange $taps 0 3] {
-    port_label $tap $start {*}[dict get $tracks(uq_input) TLINE]
+foreach tap {T0 T1 T2 T3 T4} place [lrange $taps 0 4] {
+    lassign $place x y
+    port_label $tap $x [expr {$y + $tap_y}] $track_width
 }
-port_label T4 [lindex $places 9 1] {*}[dict get $tracks(uq_input) TLINE]
 
 # OUTPUT
 select top cell
