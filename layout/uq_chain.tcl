@@ -246,7 +246,8 @@ proc ota_row {cell prefix nets mirrored} {
 # net. Drains, sources and rings drop to their track on metal 1, gates and
 # resistor heads on metal 3, capacitor plates on metal 4, so two nets never
 # cross on one layer. Global nets and TLINE run the full width so that cells
-# abut, and the cell's input and output share TLINE from either edge.
+# abut, and the cell's input and output share TLINE from either edge. An
+# empty name leaves that side of TLINE out.
 # VCM runs under the lanes between two VSSA shields, so that only its own gate
 # drops cross other nets. Drops that crossed it put IF ripple on every
 # section's reference, most of it from the dummy detectors' inner nodes.
@@ -312,7 +313,9 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
         dict set track $net [list $y $width]
         set y [expr {$y - $width / 2 - $track_space}]
     }
-    dict set track $tline_out [dict get $track TLINE]
+    if {$tline_out ne ""} {
+        dict set track $tline_out [dict get $track TLINE]
+    }
     set jog 0
     if {$tline_in ne $tline_out && [dict exists $spans $tline_in] && [dict exists $spans $tline_out]
             && [lindex [dict get $spans $tline_in] 1] + 200 > [lindex [dict get $spans $tline_out] 0]} {
@@ -320,7 +323,7 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
         # a lane of its own and joins its TLINE stub at the left edge.
         set jog 1
         dict set spans $tline_in [list 40 [lindex [dict get $spans $tline_in] 1]]
-    } else {
+    } elseif {$tline_in ne ""} {
         dict set track $tline_in [dict get $track TLINE]
     }
     set lanes {}
@@ -452,7 +455,9 @@ proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
 
 # CELLS
 # The detector load has the deepest lanes, so it is built first. Capacitors
-# go first in it, then the substrate-ringed devices, then the n-well ones.
+# go first in it, then the substrate-ringed devices, then the n-well ones. Its
+# tap runs only as far as C1, because every drop that crossed the tap fed an
+# amplified copy of it back, which the real detectors outside do not do.
 set detector [dict create IN T PD PD VDDA VDDA VSSA VSSA]
 set order {}
 foreach kind {cap {nfet res} pfet} {
@@ -466,7 +471,7 @@ set units {}
 foreach name $order {
     lappend units {*}[single uq_zcd_dummy $name detector $detector]
 }
-set cell_width(uq_detector_load) [build_row uq_detector_load $units T T]
+set cell_width(uq_detector_load) [build_row uq_detector_load $units T ""]
 
 set common [dict create VCTRL VCTRL NB NB VDDA VDDA VSSA VSSA]
 set tune [ota_row uq_ota_tune tune [dict merge $common {INP VCM INN IN OUT X}] 0]
@@ -481,22 +486,23 @@ set cell_width(uq_input) [build_row uq_input $buffer IN OUT]
 set cell_width(uq_tap_load) [build_row uq_tap_load [single uq_chain XC0 tap {T0 T VSSA VSSA}] T T]
 
 set filter [dict create VCM VCM VCM5 VCM5 VSSA VSSA]
-set units [concat {*}[lmap name {XRF1 XRF2 XCF} {single uq_chain $name filter $filter}]]
-set cell_width(uq_vcm_filter) [build_row uq_vcm_filter $units T T VCM5 {VCM VCM5}]
+set units [concat {*}[lmap name {XRF1 XRF2 XRF3 XRF4 XCF} {single uq_chain $name filter $filter}]]
+set cell_width(uq_vcm_filter) [build_row uq_vcm_filter $units "" "" VCM5 {VCM VCM5}]
 
 # CHAIN
-# One stage a row, each row below the one before. Every tap leaves its row on
-# the right, runs back through the channel above the next row and enters that
-# row from the left, so that T0 to T4 carry the same wire. The return runs in
-# the middle of the channel, clear of the VCM track above and of the detector
-# tops below. The global tracks meet vertical straps at the left edge.
+# One stage a row, each row below the one before. Every tap leaves its row
+# where its stage ends, runs back through the channel above the next row and
+# enters that row from the left, so that T1 to T4 carry the same wire. The
+# return runs in the middle of the channel, clear of the VCM track above and
+# of the detector tops below. The global tracks meet vertical straps at the
+# left edge.
 set rows {
     {uq_input uq_tap_load}
     {uq_stage uq_detector_load}
     {uq_stage uq_detector_load}
     {uq_stage uq_detector_load}
-    {uq_stage}
-    {uq_vcm_filter uq_stage uq_tap_load}
+    {uq_stage uq_vcm_filter}
+    {uq_stage uq_tap_load}
 }
 set channel 2000
 set turn_x -300
@@ -512,6 +518,7 @@ set places {}
 set offsets {}
 set bottoms {}
 set ends {}
+set exits {}
 set y 0
 foreach row $rows {
     set top [tcl::mathfunc::max {*}[lmap cell $row {lindex $extent($cell) 3}]]
@@ -519,7 +526,9 @@ foreach row $rows {
         set y [expr {[lindex $offsets end] + [lindex $bottoms end] - $channel - $top}]
     }
     set x 0
+    set exit ""
     foreach cell $row {
+        if {$cell in {uq_detector_load uq_vcm_filter} && $exit eq ""} {set exit $x}
         box values 0 0 0 0
         getcell $cell child 0 0 parent $x $y
         lappend places [list $cell $x $y]
@@ -528,34 +537,48 @@ foreach row $rows {
     lappend offsets $y
     lappend bottoms [tcl::mathfunc::min {*}[lmap cell $row {lindex $extent($cell) 1}]]
     lappend ends $x
+    lappend exits [expr {$exit eq "" ? $x : $exit}]
 }
-set exit_x [expr {[tcl::mathfunc::max {*}$ends] + 300}]
 
 proc via2_at {x y} {
+    paintbox metal2 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paintbox metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
     paintbox via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
 # TAP TURNS
 set tap_y [lindex [dict get $tracks(uq_input) TLINE] 0]
 foreach upper [lrange $offsets 0 end-1] lower [lrange $offsets 1 end] \
-        bottom [lrange $bottoms 0 end-1] end [lrange $ends 0 end-1] {
+        bottom [lrange $bottoms 0 end-1] exit [lrange $exits 0 end-1] {
     set from [expr {$upper + $tap_y}]
     set to [expr {$lower + $tap_y}]
     set middle [expr {$upper + $bottom - $channel / 2}]
-    paintbox metal2 [expr {$end - 40}] [expr {$from - 40}] [expr {$exit_x + 40}] [expr {$from + 40}]
-    paintbox metal3 [expr {$exit_x - 40}] [expr {$middle - 40}] [expr {$exit_x + 40}] [expr {$from + 40}]
-    paintbox metal2 [expr {$turn_x - 40}] [expr {$middle - 40}] [expr {$exit_x + 40}] [expr {$middle + 40}]
+    paintbox metal3 [expr {$exit - 40}] [expr {$middle - 40}] [expr {$exit + 40}] [expr {$from + 40}]
+    paintbox metal2 [expr {$turn_x - 40}] [expr {$middle - 40}] [expr {$exit + 40}] [expr {$middle + 40}]
     paintbox metal3 [expr {$turn_x - 40}] [expr {$to - 40}] [expr {$turn_x + 40}] [expr {$middle + 40}]
     paintbox metal2 [expr {$turn_x - 40}] [expr {$to - 40}] 40 [expr {$to + 40}]
-    foreach {x y} [list $exit_x $from $exit_x $middle $turn_x $middle $turn_x $to] {
+    foreach {x y} [list $exit $from $exit $middle $turn_x $middle $turn_x $to] {
         via2_at $x $y
     }
 }
 
+# DUMMY SECTION REFERENCE
+# The filter ends its row, and a jumper past the end of the last row takes
+# VCM5 down to that row's VCM track, which no strap touches.
+set vcm_y [lindex [dict get $tracks(uq_input) VCM] 0]
+set jumper [expr {[lindex $ends 4] - 100}]
+if {[lindex $ends 5] + 200 > $jumper} {error "last row reaches the VCM5 jumper"}
+set from [expr {[lindex $offsets 4] + $vcm_y}]
+set to [expr {[lindex $offsets 5] + $vcm_y}]
+paintbox metal3 [expr {$jumper - 40}] [expr {$to - 40}] [expr {$jumper + 40}] [expr {$from + 40}]
+paintbox metal2 [expr {[lindex $ends 5] - 40}] [expr {$to - 40}] [expr {$jumper + 40}] [expr {$to + 40}]
+via2_at $jumper $from
+via2_at $jumper $to
+
 # GLOBAL STRAPS
-# VSSA runs next to the tap descents and VCM farthest from them. The VSSA
-# strap also takes both shields of every row.
-set strap_nets {VSSA VDDA VCTRL NB PD VCM}
+# VSSA runs next to the tap descents and VCM farthest from them, beside
+# VCTRL. The VSSA strap also takes both shields of every row.
+set strap_nets {VSSA VDDA PD NB VCTRL VCM}
 set cursor [expr {$turn_x - 200}]
 foreach net $strap_nets {
     set width [expr {$net in $power_nets ? $power_width : $track_width}]
@@ -579,6 +602,7 @@ foreach net $strap_nets {
 foreach offset $offsets {
     foreach level $levels {
         lassign $level net center width
+        if {$net eq "VCM" && $offset == [lindex $offsets end]} continue
         set y [expr {$offset + $center}]
         paintbox metal2 $left [expr {$y - $width / 2}] 40 [expr {$y + $width / 2}]
         lassign $strap($net) x1 x2
@@ -598,12 +622,8 @@ foreach net {VSSA VDDA VCTRL NB VCM PD} {
     port_label $net $left [expr {[lindex $offsets 0] + $center}] $width
 }
 port_label INB 0 [expr {[lindex $offsets 0] + $tap_y}] $track_width
-set taps [lmap place $places {
-    expr {[lindex $place 0] in {uq_tap_load uq_detector_load uq_vcm_filter} ? [lrange $place 1 2] : [continue]}
-}]
-foreach tap {T0 T1 T2 T3 T4} place [lrange $taps 0 4] {
-    lassign $place x y
-    port_label $tap $x [expr {$y + $tap_y}] $track_width
+foreach tap {T0 T1 T2 T3 T4} exit [lrange $exits 0 4] offset [lrange $offsets 0 4] {
+    port_label $tap [expr {$exit - 200}] [expr {$offset + $tap_y}] $track_width
 }
 
 # OUTPUT
