@@ -16,12 +16,13 @@ XB4 X4 T4 VCTRL NB VDDA VSSA uq_buf
 * DUMMY SECTION ON T4
 * Its reference comes through a filter. Its input pair feeds a share of T4
 * into VCM, which the four sections cancel among themselves and nothing
-* cancels for a fifth.
+* cancels for a fifth. A larger cap would hold VCM5 better but adds to the
+* load that VCM settles with at wake-up.
 XRF1 VCM VCMF1 VSSA sky130_fd_pr__res_high_po_0p35 L=55 mult=1 $ 4 x 50 kohm, no taller than the detector load
 XRF2 VCMF1 VCMF2 VSSA sky130_fd_pr__res_high_po_0p35 L=55 mult=1 $ series segment
 XRF3 VCMF2 VCMF3 VSSA sky130_fd_pr__res_high_po_0p35 L=55 mult=1 $ series segment
 XRF4 VCMF3 VCM5 VSSA sky130_fd_pr__res_high_po_0p35 L=55 mult=1 $ series segment
-XCF VCM5 VSSA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pF, the largest plate, holds VCM5 against the pair
+XCF VCM5 VSSA sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 $ 0.5 pF, pole near 1.5 MHz
 XS5 T4 X5 VCM5 VCTRL NB VDDA VSSA uq_section
 XB5 X5 T5 VCTRL NB VDDA VSSA uq_buf
 XC5 T5 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
