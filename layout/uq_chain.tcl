@@ -13,7 +13,8 @@ set track_space 60
 set abut_gap 300
 set ring_gap 64
 set cell_margin 150
-set globals {VDDA VSSA VCTRL NB VCM PD TLINE} ;# VSSA shields VCTRL from VDDA
+set globals {VDDA VSSA VCTRL NB PD TLINE} ;# VSSA shields VCTRL from VDDA
+set shielded {VCM} ;# below the lanes, between VSSA tracks
 set power_nets {VSSA VDDA}
 
 # NETLISTS
@@ -245,9 +246,15 @@ proc ota_row {cell prefix nets mirrored} {
 # net. Drains, sources and rings drop to their track on metal 1, gates and
 # resistor heads on metal 3, capacitor plates on metal 4, so two nets never
 # cross on one layer. Global nets and TLINE run the full width so that cells
-# abut, and the cell's input and output share TLINE from either edge.
-proc build_row {cell units tline_in tline_out {names {}}} {
-    global abut_gap ring_gap cell_margin globals power_nets channel_gap track_width power_width track_space
+# abut, and the cell's input and output share TLINE from either edge. An
+# empty name leaves that side of TLINE out.
+# VCM runs under the lanes between two VSSA shields, so that only its own gate
+# drops cross other nets. Drops that crossed it put IF ripple on every
+# section's reference, most of it from the dummy detectors' inner nodes.
+# A split pair {left right} ends the track of left at its last drop and runs
+# right on from its first drop, at the same height.
+proc build_row {cell units tline_in tline_out {names {}} {split {}}} {
+    global abut_gap ring_gap cell_margin globals shielded power_nets channel_gap track_width power_width track_space
 
     foreach unit $units {
         device {*}[lrange $unit 0 1]
@@ -306,7 +313,9 @@ proc build_row {cell units tline_in tline_out {names {}}} {
         dict set track $net [list $y $width]
         set y [expr {$y - $width / 2 - $track_space}]
     }
-    dict set track $tline_out [dict get $track TLINE]
+    if {$tline_out ne ""} {
+        dict set track $tline_out [dict get $track TLINE]
+    }
     set jog 0
     if {$tline_in ne $tline_out && [dict exists $spans $tline_in] && [dict exists $spans $tline_out]
             && [lindex [dict get $spans $tline_in] 1] + 200 > [lindex [dict get $spans $tline_out] 0]} {
@@ -314,12 +323,12 @@ proc build_row {cell units tline_in tline_out {names {}}} {
         # a lane of its own and joins its TLINE stub at the left edge.
         set jog 1
         dict set spans $tline_in [list 40 [lindex [dict get $spans $tline_in] 1]]
-    } else {
+    } elseif {$tline_in ne ""} {
         dict set track $tline_in [dict get $track TLINE]
     }
     set lanes {}
     foreach net [lsort [dict keys $spans]] {
-        if {[dict exists $track $net]} continue
+        if {[dict exists $track $net] || $net in [dict values $split]} continue
         lassign [dict get $spans $net] lo hi
         set lane 0
         while {$lane < [llength $lanes] && [lindex $lanes $lane] > $lo - 200} {incr lane}
@@ -327,14 +336,40 @@ proc build_row {cell units tline_in tline_out {names {}}} {
         dict set track $net [list [expr {$y - $track_width / 2 - $lane * ($track_width + $track_space)}] $track_width]
     }
 
+    # SHIELDED TRACKS
+    # The first cell built sets their height for every cell, so it must be
+    # the one with the deepest lanes.
+    set lowest [tcl::mathfunc::min {*}[lmap {net place} $track {
+        expr {[lindex $place 0] - [lindex $place 1] / 2}}]]
+    if {![info exists ::floor]} {
+        set ::floor [expr {$lowest - $track_space}]
+    } elseif {$lowest - $track_space < $::floor} {
+        error "$cell has lanes below the VCM shield"
+    }
+    set shield [expr {$::floor - $track_width / 2}]
+    set y [expr {$::floor - $track_width - $track_space}]
+    foreach net $shielded {
+        dict set track $net [list [expr {$y - $track_width / 2}] $track_width]
+        set y [expr {$y - $track_width - $track_space}]
+    }
+    set base_shield [expr {$y - $track_width / 2}]
+    set ::shields [list $shield $base_shield]
+    dict for {before after} $split {
+        dict set track $after [dict get $track $before]
+    }
+
     # TRACKS
     foreach net [dict keys $track] {
         lassign [dict get $track $net] center width
         set top [expr {$center + $width / 2}]
         set bottom [expr {$center - $width / 2}]
-        if {$net eq $tline_in && $net eq $tline_out} {
+        if {[dict exists $split $net]} {
+            paintbox metal2 0 $bottom [expr {[lindex [dict get $spans $net] 1] + 40}] $top
+        } elseif {$net in [dict values $split]} {
+            paintbox metal2 [expr {[lindex [dict get $spans $net] 0] - 40}] $bottom $right $top
+        } elseif {$net eq $tline_in && $net eq $tline_out} {
             paintbox metal2 0 $bottom $right $top
-        } elseif {$net in $globals} {
+        } elseif {$net in $globals || $net in $shielded} {
             if {$net eq "TLINE"} continue
             paintbox metal2 0 $bottom $right $top
         } elseif {$net eq $tline_in} {
@@ -348,6 +383,10 @@ proc build_row {cell units tline_in tline_out {names {}}} {
             lassign [dict get $spans $net] lo hi
             paintbox metal2 [expr {$lo - 40}] $bottom [expr {$hi + 40}] $top
         }
+    }
+
+    foreach level $::shields {
+        paintbox metal2 0 [expr {$level - $track_width / 2}] $right [expr {$level + $track_width / 2}]
     }
 
     set ::tracks($cell) $track
@@ -371,10 +410,21 @@ proc build_row {cell units tline_in tline_out {names {}}} {
     }
 
     # DROPS
+    # The first ground drop of a cell goes on down to tie both shields.
+    set tied 0
     foreach drop $drops {
         lassign $drop net layer x1 x2 ytop
         set center [lindex [dict get $track $net] 0]
         set middle [expr {($x1 + $x2) / 2}]
+        if {$net eq "VSSA" && $layer eq "metal1" && !$tied} {
+            set tied 1
+            paintbox metal1 $x1 [expr {$base_shield - 32}] $x2 $center
+            foreach level $::shields {
+                paintbox metal1 [expr {$middle - 32}] [expr {$level - 32}] [expr {$middle + 32}] [expr {$level + 32}]
+                paintbox via1 [expr {$middle - 26}] [expr {$level - 26}] [expr {$middle + 26}] [expr {$level + 26}]
+                paintbox metal2 [expr {$middle - 32}] [expr {$level - 32}] [expr {$middle + 32}] [expr {$level + 32}]
+            }
+        }
         switch $layer {
             metal1 {
                 paintbox metal1 $x1 [expr {$center - 32}] $x2 $ytop
@@ -404,19 +454,10 @@ proc build_row {cell units tline_in tline_out {names {}}} {
 }
 
 # CELLS
-set common [dict create VCTRL VCTRL NB NB VDDA VDDA VSSA VSSA]
-set tune [ota_row uq_ota_tune tune [dict merge $common {INP VCM INN IN OUT X}] 0]
-set capacitor [single uq_section XC1 section {OUT X IN IN}]
-set load [ota_row uq_ota load [dict merge $common {INP VCM INN X OUT X}] 1]
-set buffer [ota_row uq_buf buffer [dict merge $common {IN X OUT OUT}] 0]
-set cell_width(uq_stage) [build_row uq_stage [concat $tune $capacitor $load $buffer] IN OUT X]
-
-set buffer [ota_row uq_buf buffer [dict merge $common {IN IN OUT OUT}] 0]
-set cell_width(uq_input) [build_row uq_input $buffer IN OUT]
-
-set cell_width(uq_tap_load) [build_row uq_tap_load [single uq_chain XC0 tap {T0 T VSSA VSSA}] T T]
-
-# Capacitors first, then the substrate-ringed devices, then the n-well ones.
+# The detector load has the deepest lanes, so it is built first. Capacitors
+# go first in it, then the substrate-ringed devices, then the n-well ones. Its
+# tap runs only as far as C1, because every drop that crossed the tap fed an
+# amplified copy of it back, which the real detectors outside do not do.
 set detector [dict create IN T PD PD VDDA VDDA VSSA VSSA]
 set order {}
 foreach kind {cap {nfet res} pfet} {
@@ -430,18 +471,143 @@ set units {}
 foreach name $order {
     lappend units {*}[single uq_zcd_dummy $name detector $detector]
 }
-set cell_width(uq_detector_load) [build_row uq_detector_load $units T T]
+set cell_width(uq_detector_load) [build_row uq_detector_load $units T ""]
+
+set common [dict create VCTRL VCTRL NB NB VDDA VDDA VSSA VSSA]
+set tune [ota_row uq_ota_tune tune [dict merge $common {INP VCM INN IN OUT X}] 0]
+set capacitor [single uq_section XC1 section {OUT X IN IN}]
+set load [ota_row uq_ota load [dict merge $common {INP VCM INN X OUT X}] 1]
+set buffer [ota_row uq_buf buffer [dict merge $common {IN X OUT OUT}] 0]
+set cell_width(uq_stage) [build_row uq_stage [concat $tune $capacitor $load $buffer] IN OUT X]
+
+set buffer [ota_row uq_buf buffer [dict merge $common {IN IN OUT OUT}] 0]
+set cell_width(uq_input) [build_row uq_input $buffer IN OUT]
+
+set cell_width(uq_tap_load) [build_row uq_tap_load [single uq_chain XC0 tap {T0 T VSSA VSSA}] T T]
+
+set filter [dict create VCM VCM VCM5 VCM5 VSSA VSSA]
+set units [concat {*}[lmap name {XRF1 XRF2 XRF3 XRF4 XCF} {single uq_chain $name filter $filter}]]
+set cell_width(uq_vcm_filter) [build_row uq_vcm_filter $units "" "" VCM5 {VCM VCM5}]
 
 # CHAIN
+# One stage a row, each row below the one before. Every tap leaves its row
+# where its stage ends, runs back through the channel above the next row and
+# enters that row from the left, so that T1 to T4 carry the same wire. The
+# return runs in the middle of the channel, clear of the VCM track above and
+# of the detector tops below. The global tracks meet vertical straps at the
+# left edge.
+set rows {
+    {uq_input uq_tap_load}
+    {uq_stage uq_detector_load}
+    {uq_stage uq_detector_load}
+    {uq_stage uq_detector_load}
+    {uq_stage uq_vcm_filter}
+    {uq_stage uq_tap_load}
+}
+set channel 2000
+set turn_x -300
+
+foreach cell [lsort -unique [concat {*}$rows]] {
+    load $cell
+    select top cell
+    set extent($cell) [box values]
+}
+
 load uq_chain
-set x 0
 set places {}
-foreach cell {uq_input uq_tap_load uq_stage uq_detector_load uq_stage uq_detector_load
-        uq_stage uq_detector_load uq_stage uq_stage uq_tap_load} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x 0
-    lappend places [list $cell $x]
-    set x [expr {$x + $cell_width($cell)}]
+set offsets {}
+set bottoms {}
+set ends {}
+set exits {}
+set y 0
+foreach row $rows {
+    set top [tcl::mathfunc::max {*}[lmap cell $row {lindex $extent($cell) 3}]]
+    if {$offsets ne ""} {
+        set y [expr {[lindex $offsets end] + [lindex $bottoms end] - $channel - $top}]
+    }
+    set x 0
+    set exit ""
+    foreach cell $row {
+        if {$cell in {uq_detector_load uq_vcm_filter} && $exit eq ""} {set exit $x}
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x $y
+        lappend places [list $cell $x $y]
+        set x [expr {$x + $cell_width($cell)}]
+    }
+    lappend offsets $y
+    lappend bottoms [tcl::mathfunc::min {*}[lmap cell $row {lindex $extent($cell) 1}]]
+    lappend ends $x
+    lappend exits [expr {$exit eq "" ? $x : $exit}]
+}
+
+proc via2_at {x y} {
+    paintbox metal2 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paintbox metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paintbox via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+# TAP TURNS
+set tap_y [lindex [dict get $tracks(uq_input) TLINE] 0]
+foreach upper [lrange $offsets 0 end-1] lower [lrange $offsets 1 end] \
+        bottom [lrange $bottoms 0 end-1] exit [lrange $exits 0 end-1] {
+    set from [expr {$upper + $tap_y}]
+    set to [expr {$lower + $tap_y}]
+    set middle [expr {$upper + $bottom - $channel / 2}]
+    paintbox metal3 [expr {$exit - 40}] [expr {$middle - 40}] [expr {$exit + 40}] [expr {$from + 40}]
+    paintbox metal2 [expr {$turn_x - 40}] [expr {$middle - 40}] [expr {$exit + 40}] [expr {$middle + 40}]
+    paintbox metal3 [expr {$turn_x - 40}] [expr {$to - 40}] [expr {$turn_x + 40}] [expr {$middle + 40}]
+    paintbox metal2 [expr {$turn_x - 40}] [expr {$to - 40}] 40 [expr {$to + 40}]
+    foreach {x y} [list $exit $from $exit $middle $turn_x $middle $turn_x $to] {
+        via2_at $x $y
+    }
+}
+
+# DUMMY SECTION REFERENCE
+# The filter ends its row, and a jumper past the end of the last row takes
+# VCM5 down to that row's VCM track, which no strap touches.
+set vcm_y [lindex [dict get $tracks(uq_input) VCM] 0]
+set jumper [expr {[lindex $ends 4] - 100}]
+if {[lindex $ends 5] + 200 > $jumper} {error "last row reaches the VCM5 jumper"}
+set from [expr {[lindex $offsets 4] + $vcm_y}]
+set to [expr {[lindex $offsets 5] + $vcm_y}]
+paintbox metal3 [expr {$jumper - 40}] [expr {$to - 40}] [expr {$jumper + 40}] [expr {$from + 40}]
+paintbox metal2 [expr {[lindex $ends 5] - 40}] [expr {$to - 40}] [expr {$jumper + 40}] [expr {$to + 40}]
+via2_at $jumper $from
+via2_at $jumper $to
+
+# GLOBAL STRAPS
+# VSSA runs next to the tap descents and VCM farthest from them, beside
+# VCTRL. The VSSA strap also takes both shields of every row.
+set strap_nets {VSSA VDDA PD NB VCTRL VCM}
+set cursor [expr {$turn_x - 200}]
+foreach net $strap_nets {
+    set width [expr {$net in $power_nets ? $power_width : $track_width}]
+    set strap($net) [list [expr {$cursor - $width}] $cursor]
+    set cursor [expr {$cursor - $width - 100}]
+}
+set left [expr {$cursor - 100}]
+set levels {}
+foreach net $strap_nets {
+    lappend levels {*}[lmap {center width} [dict get $tracks(uq_input) $net] {list $net $center $width}]
+}
+foreach level $::shields {
+    lappend levels [list VSSA $level $track_width]
+}
+set high [expr {[lindex $offsets 0] + [tcl::mathfunc::max {*}[lmap level $levels {lindex $level 1}]] + 100}]
+set low [expr {[lindex $offsets end] + [tcl::mathfunc::min {*}[lmap level $levels {lindex $level 1}]] - 100}]
+foreach net $strap_nets {
+    lassign $strap($net) x1 x2
+    paintbox metal3 $x1 $low $x2 $high
+}
+foreach offset $offsets {
+    foreach level $levels {
+        lassign $level net center width
+        if {$net eq "VCM" && $offset == [lindex $offsets end]} continue
+        set y [expr {$offset + $center}]
+        paintbox metal2 $left [expr {$y - $width / 2}] 40 [expr {$y + $width / 2}]
+        lassign $strap($net) x1 x2
+        via2_at [expr {($x1 + $x2) / 2}] $y
+    }
 }
 
 # PORTS
@@ -452,16 +618,13 @@ proc port_label {name x y width} {
 }
 
 foreach net {VSSA VDDA VCTRL NB VCM PD} {
-    port_label $net 0 {*}[dict get $tracks(uq_input) $net]
+    lassign [dict get $tracks(uq_input) $net] center width
+    port_label $net $left [expr {[lindex $offsets 0] + $center}] $width
 }
-port_label INB 0 {*}[dict get $tracks(uq_input) TLINE]
-set taps [lmap place $places {
-    expr {[lindex $place 0] in {uq_tap_load uq_detector_load} ? [lindex $place 1] : [continue]}
-}]
-foreach tap {T0 T1 T2 T3} start [lrange $taps 0 3] {
-    port_label $tap $start {*}[dict get $tracks(uq_input) TLINE]
+port_label INB 0 [expr {[lindex $offsets 0] + $tap_y}] $track_width
+foreach tap {T0 T1 T2 T3 T4} exit [lrange $exits 0 4] offset [lrange $offsets 0 4] {
+    port_label $tap [expr {$exit - 200}] [expr {$offset + $tap_y}] $track_width
 }
-port_label T4 [lindex $places 9 1] {*}[dict get $tracks(uq_input) TLINE]
 
 # OUTPUT
 select top cell
