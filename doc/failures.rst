@@ -90,6 +90,11 @@ Drawn chain
 - **Capture edge moved in by the two-stage detectors.** At ss, 30 MHz a release at 524 degrees pumped the wrong way and READY never rose. Off lock, tap 4 carried only 24 mV against 43 mV on T0, and the slower edge of the BACK detector on the smaller input read as extra lag. Rd is now 6 um, which releases the loop at 510 degrees there and at 190 degrees at ff, 12 MHz, and leaves the preset row 8 degrees short at ff, 12 MHz.
 - **Preset off-centre on the extracted chain.** The extracted section nodes carry about 118 fF, and the chain lag at the preset point rose by about 20 degrees, to 542 degrees at ss, 30 MHz. Rd was shortened from 8.6 to 7.2 um.
 
+- **IF ripple on VCM from the drawn chain.** chain_phase read 1.03 degrees at ff on the extracted chain against 0.30 on the schematic, while the five section nodes extracted alike at 117.7 fF. Every tap and section drop crossed the VCM track, and the dummy section, the input buffer and the high-gain inner nodes of the three dummy detectors put IF ripple on VCM that the four sections do not cancel. VCM now runs below the lanes between two VSSA shields, and the dummy section takes its reference through 200 kohm and 0.5 pF. A 1.8 pF filter gave 0.19 degrees at ff but lengthened the tt, 20 MHz lock from 2.58 to 2.93 us, so 0.5 pF was kept.
+- **Tap across the dummy detector.** Each tap ran the full width of its dummy detector, which fed amplified inner nodes back onto the tap (0.41 degrees at ss). The tap now stops at the dummy's input capacitor and leaves its row where the stage ends. With one stage a row and equal tap turns, chain_phase is 0.14, 0.07 and 0.30 degrees at tt, ss and ff, and the chain is 480 by 572 um.
+- **MIM wider than the generator draws.** A 31.6 um filter capacitor was drawn at the generator's 30 um limit and LVS failed on its area. Capacitors are kept within 30 um a side.
+- **Via enclosure at the tap turns.** Where a tap left a row with no continuing line, the via2 landings broke the enclosure rules. Every via there has full metal-2 and metal-3 pads.
+
 Integration
 -----------
 
