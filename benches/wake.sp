@@ -11,7 +11,7 @@ uluquad power-down and wake-up from lock
 .param f_if = {freq}
 .param t_first = 0.5u
 .param t_sleep = {t_first + 4.5u}
-.param t_wake = {t_sleep + 1.5u}
+.param t_wake = {t_sleep + 3.5u}
 .param t_stop = {t_wake + 4.5u + 12/f_if}
 
 * SUPPLIES

@@ -179,6 +179,25 @@ def test_power():
     assert measure.mean_power(t, [(1.8, current), (1.7, current / 2)], 0, 1e-6) == pytest.approx(2.65e-3)
 
 
+
+def test_time_average_ignores_sample_density():
+    # A 1 uA level under 7 uA of ripple, sampled ten times more densely on the
+    # negative half-cycles, as the simulator does around fast edges.
+    coarse = np.linspace(0, 1e-6, 2001)
+    ripple = np.sin(2 * np.pi * 20e6 * coarse)
+    dense = np.concatenate([np.linspace(a, b, 11)[1:-1] for a, b, r in zip(coarse[:-1], coarse[1:], ripple[:-1]) if r < 0])
+    t = np.sort(np.concatenate([coarse, dense]))
+    y = 1e-6 + 7e-6 * np.sin(2 * np.pi * 20e6 * t)
+    assert abs(np.mean(y) - 1e-6) > 1e-6
+    assert measure.time_average(t, y, 0, 1e-6) == pytest.approx(1e-6, abs=2e-8)
+
+
+def test_time_average_window_outside():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.time_average(t, t, 0.5e-6, 2e-6)
+
+
 # BAD FILES
 
 def test_missing_file():

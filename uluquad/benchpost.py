@@ -145,11 +145,13 @@ def wake():
     if measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=first) > sleep:
         raise SystemExit("benchpost: no lock before power-down")
     wake_edge = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True, after=sleep)
-    # last third of power-down, once the nodes have discharged
-    window = (t > sleep + (wake_edge - sleep) * 2 / 3) & (t < wake_edge)
-    if window.sum() < 3:
-        raise SystemExit("benchpost: too few points in power-down")
-    current = -(table["i(vdda)"] + table["i(vddd)"])[window]
+    # The last microsecond of power-down, ending before the PD_N edge starts to
+    # move, since the wake-up current would otherwise leak into the average.
+    stop = wake_edge - 1e-9
+    start = stop - 1e-6
+    if start < sleep + 1e-6:
+        raise SystemExit("benchpost: power-down too short for a settled current")
+    current = measure.time_average(t, -(table["i(vdda)"] + table["i(vddd)"]), start, stop)
     lag, held = release_lag(table, freq, vddd, wake_edge)
     ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake_edge)
     if ready + CYCLES / freq > t[-1]:
@@ -157,7 +159,7 @@ def wake():
     reference, taps = tap_fits(table, freq, ready, ready + CYCLES / freq)
     figures = measure.tap_figures(reference, taps)
 
-    emit("ipd_ua", np.mean(current), 1e6)
+    emit("ipd_ua", current, 1e6)
     emit("ready_pd_pct", ready_in_powerdown(table, vddd))
     emit("ready_us", ready - wake_edge, 1e6)
     emit("release_lag_deg", lag)

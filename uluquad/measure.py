@@ -116,13 +116,19 @@ def lock_time(t, pd_n, ready, vddd):
     return crossing(t, ready, vddd / 2, rising=True, after=wake) - wake
 
 
+def time_average(t, y, start, stop):
+    """Mean of y over [start, stop] in time, whatever the spacing of the samples."""
+    if stop <= start:
+        raise MeasurementError("empty averaging window")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"averaging window {start:g} to {stop:g} s outside the waveform")
+    grid = np.linspace(start, stop, 4096)
+    return float(np.mean(np.interp(grid, t, y)))
+
+
 def mean_power(t, supplies, start, stop):
     """Mean of the sum of v*i over [start, stop]; supplies is a list of (volts, current array)."""
-    if stop <= start:
-        raise MeasurementError("empty power window")
-    grid = np.linspace(start, stop, 4096)
-    total = sum(volts * np.interp(grid, t, current) for volts, current in supplies)
-    return float(np.mean(total))
+    return sum(volts * time_average(t, current, start, stop) for volts, current in supplies)
 
 
 def falling_edges(t, y, level, after=None):
