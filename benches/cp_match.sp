@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpdb pdb 0 0
 xbias vdda 0 pdb nb pb vcm vcmok uq_bias
-xpreset vdda 0 pdb nb pb vpre uq_preset
+xpreset vdda 0 pdb nb pb vpre 0 vddd uq_preset
 
 * LOGIC DRIVE
 * Each input comes from an inverter on VDDD, as in the core.

@@ -7,7 +7,9 @@ module uq_seq (
     input  logic lock_err,  // window flop of uq_pfd
     output logic preset,
     output logic pfd_arm,
-    output logic ready
+    output logic ready,
+    output logic lag_up,    // preset one step higher in chain lag
+    output logic lag_down   // preset one step lower in chain lag
 );
 
   // STATE ENCODING
@@ -19,14 +21,18 @@ module uq_seq (
   } state_t;
 
   localparam int PresetCycles  = 12;
+  localparam int RetryCycles   = 32;   // PRESET after a timeout
   localparam int LockCycles    = 8;
   localparam int UnlockCycles  = 4;
   localparam int AcquireCycles = 256;
+  localparam int Attempts      = 3;
 
   state_t state;
   logic [7:0] count;
   logic [2:0] streak;
   logic [1:0] reset_sync;
+  logic [1:0] attempt;      // 0 nominal, 1 higher lag, 2 lower lag
+  logic retry;              // PRESET entered from a timeout
 
   // RESET SYNCHRONIZER
   // Reset is asserted at once and released on the second falling REF edge,
@@ -41,9 +47,11 @@ module uq_seq (
   // the window flop, which changes just after the rising edge.
   always_ff @(negedge ref_clk or negedge reset_sync[1]) begin
     if (!reset_sync[1]) begin
-      state  <= OFF;
-      count  <= '0;
-      streak <= '0;
+      state   <= OFF;
+      count   <= '0;
+      streak  <= '0;
+      attempt <= '0;
+      retry   <= 1'b0;
     end else begin
       case (state)
         OFF: begin
@@ -51,8 +59,10 @@ module uq_seq (
           count <= '0;
         end
 
+        // A retry holds PRESET longer, because the preset servo takes up to
+        // 0.65 us to settle after the select changes.
         PRESET: begin
-          if (count == PresetCycles - 1) begin
+          if (count == (retry ? RetryCycles : PresetCycles) - 1) begin
             state  <= ACQUIRE;
             count  <= '0;
             streak <= '0;
@@ -69,8 +79,12 @@ module uq_seq (
             state  <= LOCKED;
             streak <= '0;
           end else if (count == AcquireCycles - 1) begin
-            state <= PRESET;
-            count <= '0;
+            // The first retry presets higher in lag, because the nominal point
+            // lies closest to the low edge of the capture range (fast, 12 MHz).
+            state   <= PRESET;
+            count   <= '0;
+            attempt <= (attempt == Attempts - 1) ? 2'd0 : attempt + 1'b1;
+            retry   <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
@@ -94,9 +108,11 @@ module uq_seq (
 
   // OUTPUTS
   always_comb begin
-    preset  = (state == OFF) || (state == PRESET);
-    pfd_arm = (state == ACQUIRE) || (state == LOCKED);
-    ready   = (state == LOCKED);
+    preset   = (state == OFF) || (state == PRESET);
+    pfd_arm  = (state == ACQUIRE) || (state == LOCKED);
+    ready    = (state == LOCKED);
+    lag_up   = (attempt == 2'd1);
+    lag_down = (attempt == 2'd2);
   end
 
 endmodule

@@ -1,5 +1,5 @@
 .subckt uluquad IF_IN TAP1 TAP2 TAP3 TAP4 PD_N READY VDDA VSSA VDDD VSSD
-XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD uq_core
+XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN VCTRL VDDA VSSA VDDD VSSD uq_core
 
 * SEQUENCER RESET
 XLOSB LOS LOS_B VDDD VSSD uq_inv
@@ -14,12 +14,14 @@ ADC [CLK_IN RST_IN ERR_IN] [D_CLK D_RST D_ERR] uq_adc
 
 * SEQUENCER
 * The testbench gives the model uq_seq_cosim, which names the compiled uq_seq.
-ASEQ [D_CLK D_RST D_ERR] [D_PRESET D_ARM D_READY] uq_seq_cosim
+ASEQ [D_CLK D_RST D_ERR] [D_PRESET D_ARM D_READY D_UP D_DOWN] uq_seq_cosim
 
 * BRIDGE OUTPUTS
-ADAC [D_PRESET D_ARM D_READY] [PRESET_OUT ARM_OUT READY_OUT] uq_dac
+ADAC [D_PRESET D_ARM D_READY D_UP D_DOWN] [PRESET_OUT ARM_OUT READY_OUT UP_OUT DOWN_OUT] uq_dac
 XPRESETO PRESET_OUT PRESET VDDD VSSD uq_buf2
 XARMO ARM_OUT PFD_ARM VDDD VSSD uq_buf2
+XUPO UP_OUT LAG_UP VDDD VSSD uq_buf2
+XDOWNO DOWN_OUT LAG_DOWN VDDD VSSD uq_buf2
 
 * READY GATE
 * PD_N and LOS hold READY low in the output stage itself, because the bridge

@@ -1,6 +1,6 @@
 * VCTRL is a pin so that a testbench can hold or preset it.
 
-.subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR VCTRL VDDA VSSA VDDD VSSD
+.subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN VCTRL VDDA VSSA VDDD VSSD
 
 * POWER-DOWN LEVELS
 * PD_N arrives on VDDD; the analog blocks take PD on VDDA, uq_los on VDDD.
@@ -9,7 +9,8 @@ XPDD PD_N PD_D VDDD VSSD uq_inv
 
 * REFERENCE
 XBIAS VDDA VSSA PD NB PB VCM VCMOK uq_bias
-XPRESET VDDA VSSA PD NB PB VPRE uq_preset
+XLAGD LAG_DOWN LAG_DOWN_B VDDD VSSD uq_inv
+XPRESET VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B uq_preset
 
 * INPUT COUPLING
 * INB is biased from VCM through two RC sections. A single Rb to VCM carried the

@@ -1,10 +1,17 @@
-.subckt uq_preset VDDA VSSA PD NB PB VPRE
+.subckt uq_preset VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B
 
 * LEVEL STRING
 * A copy of the VCM branch at half its current, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
-XRD VR VIN VSSA sky130_fd_pr__res_high_po_0p35 L=6 mult=1 $ Rd, about 55 mV, sets gm = Is / (4 Iref Rd)
+XRD VR RD1 VSSA sky130_fd_pr__res_high_po_0p35 L=2.89 mult=1 $ Rd base, alone for the lower-lag preset
+XRU RD1 RD2 VSSA sky130_fd_pr__res_high_po_0p35 L=6.41 mult=1 $ in series for the higher-lag preset, Rd 2.05 times nominal
+XRL RD2 VIN VSSA sky130_fd_pr__res_high_po_0p35 L=2.07 mult=1 $ with XRD the nominal Rd, about 75 mV, sets gm = Is / (4 Iref Rd); shorted for the lower-lag preset, Rd 1/1.75
+* The switch gates are driven from VDDD without a level shifter. The channels
+* sit just above VCM, so VSSA on a gate turns it on and VDDD turns it off with
+* either supply 0.18 V above the other.
+XSU RD1 LAG_UP RD2 VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ on at the nominal preset, 100 ohm at ss cold, 1.5 percent of Rd
+XSL RD2 LAG_DOWN_B VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ same switch, on for the lower-lag preset
 XRS VIN VS VSSA sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ twice the VCM resistor at half the current
 XMD VS VS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCM diode density
 

@@ -68,3 +68,50 @@ def test_ready_that_stays_high_after_pd_n_falls_is_seen():
     table["v(pd_n)"] = np.where((t > 0.3e-6) & (t < 0.6e-6), 1.8, 0.0)
     table["v(ready)"] = np.where((t > 0.3e-6) & (t < 0.65e-6), 1.8, 0.0)
     assert benchpost.ready_in_powerdown(table, 1.8) == pytest.approx(100.0)
+
+
+# ATTEMPT AT READY
+
+def sequencer_trace(release_times, up_from=None, down_from=None):
+    t = np.linspace(0, 40e-6, 40001)
+    preset = np.where(t < 1e-6, 1.8, 0.0)
+    for release in release_times[1:]:
+        preset = np.where((t > release - 1.2e-6) & (t < release), 1.8, preset)
+    preset = np.where(t < release_times[0], 1.8, preset)
+    up = np.where(t > up_from, 1.8, 0.0) if up_from is not None else np.zeros_like(t)
+    down = np.where(t > down_from, 1.8, 0.0) if down_from is not None else np.zeros_like(t)
+    return {"time": t, "v(xdut.preset)": preset, "v(xdut.lag_up)": up, "v(xdut.lag_down)": down}
+
+
+def test_second_attempt_with_the_higher_lag_preset():
+    table = sequencer_trace([2e-6, 30e-6], up_from=28.8e-6)
+    releases, select = benchpost.attempts_before(table, 1.8, 0.5e-6, 33e-6)
+    assert len(releases) == 2
+    assert releases[-1] == pytest.approx(30e-6, abs=2e-9)
+    assert select == 1
+
+
+def test_release_after_ready_is_not_counted():
+    table = sequencer_trace([2e-6, 30e-6])
+    releases, select = benchpost.attempts_before(table, 1.8, 0.5e-6, 5e-6)
+    assert len(releases) == 1
+    assert select == 0
+
+
+def test_third_attempt_with_the_lower_lag_preset():
+    table = sequencer_trace([2e-6, 14e-6, 26e-6], down_from=24.8e-6)
+    releases, select = benchpost.attempts_before(table, 1.8, 0.5e-6, 29e-6)
+    assert len(releases) == 3
+    assert select == 2
+
+
+def test_ready_before_any_release_fails():
+    table = sequencer_trace([10e-6])
+    with pytest.raises(SystemExit, match="no PRESET release"):
+        benchpost.attempts_before(table, 1.8, 0.5e-6, 5e-6)
+
+
+def test_both_selects_high_fails():
+    table = sequencer_trace([2e-6, 30e-6], up_from=28.8e-6, down_from=28.8e-6)
+    with pytest.raises(SystemExit, match="both preset selects"):
+        benchpost.attempts_before(table, 1.8, 0.5e-6, 33e-6)

@@ -215,6 +215,47 @@ def ifgap():
     emit_taps(figures, taps)
 
 
+def attempts_before(table, vddd, wake, ready):
+    """PRESET releases from wake to READY, and the sequencer's preset select at READY.
+
+    The select is 0 for the nominal preset, 1 for the higher-lag and 2 for the
+    lower-lag one.
+    """
+    t = table["time"]
+    releases = measure.falling_edges(t, table["v(xdut.preset)"], vddd / 2, after=wake)
+    releases = releases[releases < ready]
+    if len(releases) == 0:
+        raise SystemExit("benchpost: READY rose with no PRESET release before it")
+    up = np.interp(ready, t, table["v(xdut.lag_up)"]) > vddd / 2
+    down = np.interp(ready, t, table["v(xdut.lag_down)"]) > vddd / 2
+    if up and down:
+        raise SystemExit("benchpost: both preset selects high at READY")
+    return releases, 1 if up else 2 if down else 0
+
+
+def retry():
+    folder, freq, vdd, vddd = corner()
+    columns = ["time", "v(vddd)", "v(pd_n)", "v(ready)", "v(xdut.preset)", "v(xdut.lag_up)", "v(xdut.lag_down)", REFERENCE, *TAPS]
+    table = read_wrdata(folder / "retry.txt", columns)
+    t = table["time"]
+
+    wake = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
+    ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake)
+    releases, select = attempts_before(table, vddd, wake, ready)
+    first_lag, _ = release_lag(table, freq, vddd, wake)
+    last_lag, held = release_lag(table, freq, vddd, releases[-1] - 0.5 / freq)
+    figures, taps = last_cycles(table, freq, ready)
+
+    emit("ready_attempt", len(releases))
+    emit("ready_select", select)
+    emit("lock_us", ready - wake, 1e6)
+    emit("retry_lock_us", ready - releases[-1], 1e6)
+    emit("first_release_lag_deg", first_lag)
+    emit("release_lag_deg", last_lag)
+    emit("release_vpre_error_mv", held, 1e3)
+    emit_taps(figures, taps)
+
+
 def mc():
     folder, freq, vdd, vddd = corner()
     table = read_wrdata(folder / "mc.txt", ["time", "v(xcore.t0)", *TAPS, "v(lock_err)", "v(ref_clk)"])
@@ -235,7 +276,7 @@ def mc():
 
 
 def main(argv):
-    benches = {"lock": lock, "wake": wake, "mc": mc, "kick": kick, "ramp": ramp, "ifgap": ifgap}
+    benches = {"lock": lock, "wake": wake, "mc": mc, "kick": kick, "ramp": ramp, "ifgap": ifgap, "retry": retry}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit("usage: python3 -m uluquad.benchpost " + "|".join(benches))
     benches[argv[1]]()
