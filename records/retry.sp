@@ -8,11 +8,11 @@ uluquad lock on a retry after a failed first acquisition
 .include $ROOT/spice/uluquad.sp
 .model uq_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/uq_seq.vvp"]
 
-* The lock bench's span plus one failed attempt (256 ACQUIRE cycles and the
-* 32 PRESET cycles of the retry)
+* The lock bench's span plus two failed attempts, each of 256 ACQUIRE cycles
+* and the 32 PRESET cycles of the next retry
 .param f_if = {freq}
 .param t_wake = 0.5u
-.param t_stop = {t_wake + 4.5u + (256 + 32)/f_if}
+.param t_stop = {t_wake + 4.5u + 2*(256 + 32)/f_if}
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 0.2u {vdd})

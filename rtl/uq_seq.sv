@@ -31,7 +31,7 @@ module uq_seq (
   logic [7:0] count;
   logic [2:0] streak;
   logic [1:0] reset_sync;
-  logic [1:0] attempt;      // 0 nominal, 1 higher lag, 2 lower lag
+  logic [1:0] attempt;      // 0 nominal, 1 lower lag, 2 higher lag
   logic retry;              // PRESET entered from a timeout
 
   // RESET SYNCHRONIZER
@@ -79,8 +79,8 @@ module uq_seq (
             state  <= LOCKED;
             streak <= '0;
           end else if (count == AcquireCycles - 1) begin
-            // The first retry presets higher in lag, because the nominal point
-            // lies closest to the low edge of the capture range (fast, 12 MHz).
+            // The first retry presets lower in lag, because the nominal point
+            // comes closest to the capture edge at the slow corner and 30 MHz.
             state   <= PRESET;
             count   <= '0;
             attempt <= (attempt == Attempts - 1) ? 2'd0 : attempt + 1'b1;
@@ -111,8 +111,8 @@ module uq_seq (
     preset   = (state == OFF) || (state == PRESET);
     pfd_arm  = (state == ACQUIRE) || (state == LOCKED);
     ready    = (state == LOCKED);
-    lag_up   = (attempt == 2'd1);
-    lag_down = (attempt == 2'd2);
+    lag_down = (attempt == 2'd1);
+    lag_up   = (attempt == 2'd2);
   end
 
 endmodule

@@ -83,8 +83,8 @@ def sequencer_trace(release_times, up_from=None, down_from=None):
     return {"time": t, "v(xdut.preset)": preset, "v(xdut.lag_up)": up, "v(xdut.lag_down)": down}
 
 
-def test_second_attempt_with_the_higher_lag_preset():
-    table = sequencer_trace([2e-6, 30e-6], up_from=28.8e-6)
+def test_second_attempt_with_the_lower_lag_preset():
+    table = sequencer_trace([2e-6, 30e-6], down_from=28.8e-6)
     releases, select = benchpost.attempts_before(table, 1.8, 0.5e-6, 33e-6)
     assert len(releases) == 2
     assert releases[-1] == pytest.approx(30e-6, abs=2e-9)
@@ -98,8 +98,8 @@ def test_release_after_ready_is_not_counted():
     assert select == 0
 
 
-def test_third_attempt_with_the_lower_lag_preset():
-    table = sequencer_trace([2e-6, 14e-6, 26e-6], down_from=24.8e-6)
+def test_third_attempt_with_the_higher_lag_preset():
+    table = sequencer_trace([2e-6, 14e-6, 26e-6], up_from=24.8e-6)
     releases, select = benchpost.attempts_before(table, 1.8, 0.5e-6, 29e-6)
     assert len(releases) == 3
     assert select == 2

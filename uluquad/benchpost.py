@@ -218,8 +218,8 @@ def ifgap():
 def attempts_before(table, vddd, wake, ready):
     """PRESET releases from wake to READY, and the sequencer's preset select at READY.
 
-    The select is 0 for the nominal preset, 1 for the higher-lag and 2 for the
-    lower-lag one.
+    The select is 0 for the nominal preset, 1 for the lower-lag and 2 for the
+    higher-lag one, as the sequencer counts its attempts.
     """
     t = table["time"]
     releases = measure.falling_edges(t, table["v(xdut.preset)"], vddd / 2, after=wake)
@@ -230,7 +230,7 @@ def attempts_before(table, vddd, wake, ready):
     down = np.interp(ready, t, table["v(xdut.lag_down)"]) > vddd / 2
     if up and down:
         raise SystemExit("benchpost: both preset selects high at READY")
-    return releases, 1 if up else 2 if down else 0
+    return releases, 2 if up else 1 if down else 0
 
 
 def retry():
