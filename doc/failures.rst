@@ -25,8 +25,9 @@ Reference and pump
 - **VPRE 5 to 8 mV low.** The replica TAIL UNIT sat at a Vds of 1.4 V. A diode-connected device in series brings its Vds to about its Vgs.
 - **Preset multiple of 1.2 Iref per TAIL UNIT.** VPRE came out at 0.73 V at tt against a 20 MHz lock point of 0.63 V, which put the preset point near 40 MHz. The preset current is now Iref/4 per TAIL UNIT, from a stack of four PB units.
 
+- **Power-down current read low.** The wake bench averaged the samples of the last third of a 1.5 us power-down. The simulator's dense steps at the PD_N edge fell inside that window, and the mean of unevenly spaced samples under 7 uA of IF ripple read 0.33 uA at ff where the time average was 0.41, and -0.002 uA at ss. The current is now a time average over the last microsecond of a 3.5 us power-down, ending 1 ns before the edge, with a test on unevenly sampled ripple.
 - **Pump mirror floating in power-down.** Only VCTRL and NB were pulled to their rails, so the diode-connected mirror PMOS charged the large mirror gates through its own subthreshold current, and the mirrors copied it eight times: 0.83 uA 1 us after PD at ff, 85 C, still falling. A PMOS on a local PD inverter now holds the diode node at VDDA, and the pump draws 9 nA there.
-- **Standard-Vt logic PMOS leaked at the fast corner.** A minimum-length standard-Vt PMOS leaks 31 nA when off at ff, 85 C, and about 30 gates with their PMOS off in power-down added 0.9 uA. Those PMOS are high-Vt, 1.5 times wider in the PFD, so that its window stays within 0.01 ns. The macro draws 0.33 uA in power-down at ff, 85 C (wake, commit 5ff30bb).
+- **Standard-Vt logic PMOS leaked at the fast corner.** A minimum-length standard-Vt PMOS leaks 31 nA when off at ff, 85 C, and about 30 gates with their PMOS off in power-down added 0.9 uA. Those PMOS are high-Vt, 1.5 times wider in the PFD, so that its window stays within 0.01 ns. The macro draws 0.35 uA over the last microsecond of a 3.5 us power-down at ff, 85 C, still falling by about 4% each 0.5 us (wake, commit cae1160 with the measurement below).
 
 Preset
 ------
@@ -36,6 +37,10 @@ Preset
 - **Servo oscillated near 1 MHz.** The replicas give a loop gain of about 0.7 from VSERVO to their output, and with a 0.5 pF Miller capacitor and no zero resistor the feedforward held the loop gain at +7 dB up to 60 MHz. The Miller capacitor is 2.5 pF with a 20 kohm zero resistor, and 40 kohm of degeneration in the servo pair puts the crossover near 2 MHz with about 100 degrees of margin.
 - **Preset follower starved at ss cold.** The W=32, L=1 low-Vt follower pair needed 0.91 V of Vsg at 120 uA, which left the PB tail 0.14 V of headroom, so VCTRL came down from VDDA at 50 uA and took 280 ns. The pair is W=64, L=0.5 and the tail fourteen PB units.
 - **Follower offset moved the preset.** The standard-Vt NMOS mirror of the follower sat 0.2 V above VPRE and gave 6 to 13 mV of systematic offset, about 20 degrees of chain lag at ff. Closing the servo around the follower removed the offset but let the 10 pF pull on the servo, and the preset then settled in 830 ns at ss. The follower stays outside the loop with a low-Vt mirror, which leaves -0.4 to 4 mV.
+
+- **Every retry repeated the same preset.** A part whose preset lay outside the capture range timed out after 256 cycles and was preset to the same point again, for ever. The sequencer now counts its timeouts and trims Rd on each retry: nominal, then Rd/1.75 (lower lag), then 2.05 Rd (higher lag), and round again. A first trim of 1.5 times each way moved the lag at ff, 12 MHz only 39 and 41 degrees, because the lag is least sensitive to gm where the sections lag least.
+- **Preset not settled after a trim step.** The step to the lower-lag point took up to 640 ns to settle at ss, against 12 cycles of PRESET (400 ns at 30 MHz). A 1 or 2 pF capacitor on VIN against the switches' charge did not shorten it, since the slow part is the servo's own tail. A retry holds PRESET for 32 cycles.
+- **Retry record at ff, 10 MHz never reached READY.** The retry acquired from 197 degrees, but the lock range ends near 10 MHz at the fast corner and the error crept to -4 degrees with VCTRL near 0.37 V. The record at ff runs at 11 MHz.
 
 Bias and READY
 --------------
