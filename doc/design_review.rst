@@ -125,8 +125,8 @@ The first whole circuit was reviewed on its netlists, benches and waveforms, wit
    * - 17
      - VPRE could only source, so a VCTRL left at VDDA stayed there and every retry failed the same way.
      - serious
-     - The preset buffer is a follower that sinks and sources 140 uA.
-     - ``cp_match`` presets down from VDDA and up from 0 V; recorded run ``kick``.
+     - The preset buffer is a follower that sinks and sources 140 uA. Each retry after a timeout trims Rd, so that successive attempts preset at the nominal point, about 55 to 100 degrees lower in chain lag, then 59 to 93 degrees higher.
+     - ``cp_match`` presets down from VDDA and up from 0 V; bench ``preset_trim`` prints the three preset points; recorded runs ``kick`` and ``retry``.
    * - 18
      - Block benches ran on ideal 1.1 V and 10 uA, and the fixed 1 us VCM bypass ended before the reference had settled.
      - serious

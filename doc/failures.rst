@@ -56,6 +56,7 @@ Detectors, PFD and loss of signal
 - **Open-loop stage slow to settle.** With 6 Mohm of self-bias feedback and a clipping output, the DC error decayed with about 160 ns and settling took 1057 ns. The feedback is 1 Mohm.
 - **First stage slow after release.** With 3 Mohm of feedback and a 40 ns release ramp, settling took 554 ns at tt and 656 ns at ss. The feedback is 1.6 Mohm and the ramp 20 ns, which gives 254 and 256 ns.
 - **RC window delay spread as much as the gates.** Tripling R92 added 0.28 ns to the window at ff and over 0.53 ns at ss. R92 was shortened instead, which centres the window at 0.38 ns (ff) to 0.66 ns (ss).
+- **Detector edge moved with tap amplitude.** The self-biased second stage clipped at 43 mV but only partly at 20 mV, and it centres its input on the mean of its output, so the edge moved by 1.0 ns at ss, 30 MHz (zcd_amp). This is what put the capture edge near 520 degrees there. A 19 fF capacitor across the stage kept it linear and brought the shift to 0.16 to 0.17 ns and the capture edge to between 535 and 540 degrees (records/capture.toml), but raised the detector offset from 0.33 to 0.47 degrees at 1 sigma, so it was not adopted. A third self-biased stage made the shift worse (-0.7 to -1.0 ns at tt), and a lighter threshold fixed ss only (-0.4 ns at tt, -0.86 at ff). A duty-cycle servo or a differential limiter is the next thing to try.
 - **Detector headers leaked.** Wider headers raised the VDDA leakage to about 115 nA per detector at ff. They are high-Vt, at about 7 nA.
 
 - **Detector rang for 1 us.** A 4 Mohm feedback resistor drawn as if res_high_po had 2 kohm a square was a 4 mm line, and its own capacitance added a second pole to the bias loop. The feedback is 3 Mohm with a 43 fF MIM across the amplifier, for a 1.1 MHz corner.
@@ -77,6 +78,7 @@ The attempts at the 30 dB supply rejection row are recorded here. None is in the
 - **Native cascode on the pair.** A nfet_03v3_nvt cascode between M1 and the mirror, gate on the section node, took VCM ripple from -43 to -51 dB and gave 32.5 to 34.7 dB on the worst tap at every corner. Its output resistance raised the stage gain to +0.28 dB in the lock bench, so the worst tap pair read 0.85 dB at tt against 1.0, and the thick-oxide devices would need a new drawn chain. A cascode gate on the buffer's output cut its phase margin to 60.6 degrees, so there the gate went on the input.
 - **A 10 pF VCM capacitor.** Five times the VCM capacitance took the worst tap at tt, 30 MHz from 24.6 to 27.2 dB on the schematic, which is not enough alone, and it was not kept because it slows the VCM settle at wake-up.
 - **Native cascode with the tune ratio trimmed again.** On the section bench (schematic, commit c14b58e with the cells of the cascode trial, the tunable OTA's tail at W=17 and its floor at L=9) each section injected -32.6 to -34.9 dB and each buffer -39.5 to -41.5 dB at the 12 and 30 MHz lock points over the three corners. The stage gain was -0.25 to +0.17 dB, flat within 0.04 to 0.15 dB from 12 to 30 MHz, against -0.13 to +0.20 dB for the drawn OTAs, and the stage error 0.68 degrees at 1 sigma (30 samples, tt). It is not adopted yet, because its native devices are thick-oxide and the layout script does not draw them, and supply_rejection was not run on the whole circuit with it.
+- **Native cascode drawn.** The trimmed cascode cells were drawn with their thick-oxide devices (branch helper/casc, commit d718af4): the chain passed DRC and LVS with chain_phase at most 0.24 degrees, and psr on the extracted chain gave 31.3 to 35.2 dB at every corner at 12 and 30 MHz. It is not merged yet: the tt, 20 MHz power rose from 3.52 to 3.92 mW against 4.0, the buffer phase margin fell to 60.1 degrees at ff, and preset_window_mismatch missed at ff, 12 MHz and ss, 30 MHz (172.9 to 537.6 degrees), so the preset must be re-centred and the whole sign-off run on it first.
 
 Mismatch of the sections
 ------------------------
