@@ -30,7 +30,7 @@ let tfirst = 1.2*period
 let tlast = 1.6*period
 
 * ZERO SKEW
-tran 7p $&tread 0 20p
+tran 7p $&tread
 meas tran up_rise when v(up)=$&vth rise=1 td=$&tfirst
 meas tran up_fall when v(up)=$&vth fall=1 td=$&tfirst
 meas tran dn_rise when v(dn)=$&vth rise=1 td=$&tfirst
@@ -72,7 +72,7 @@ while side < 2
     let pw = period/2 - 100p
     alter @vback[pulse] = [ 0 $&vddd $&tdb 100p 100p $&pw $&period ]
     alter @vref[pulse] = [ 0 $&vddd $&tdr 100p 100p $&pw $&period ]
-    tran 7p $&tread 0 20p
+    tran 7p $&tread
     meas tran err find v(lock_err) at=$&tlast
     if err < -0.5
       echo "lock_err not read"

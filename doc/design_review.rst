@@ -171,8 +171,8 @@ Figures named as from the sign-off run come from the .ci/run sign-off of commit 
 - Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.04 to 0.12 dB over the three corners, and the lock runs a worst amplitude balance of 0.52 dB (ff, 20 MHz).
 - Finding 2: in the sign-off run ``ota_gm`` reached 366 to 462 uS with the tail 165 to 339 mV above Vdsat at 330 uS, biased from uq_bias.
 - Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 89 to 91 degrees.
-- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran again on commit 1efa208 with the chain extracted. The preset lag was 283 and 500 degrees at ss, 85 C, 182 and 382 at ff, -40 C, 287 and 502 with VDDD 0.18 V above VDDA at ss, and 182 and 382 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz. All eight lock runs reached READY after releasing the loop at 190 to 509 degrees, with tap 4 within 1.18 degrees, the worst pair within 1.33 degrees and the balance within 0.73 dB.
-- Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit c14b58e, ss, 30 MHz, chain extracted) held VCTRL at VDDA until 0.3 us into PRESET and locked in 3.02 us with tap 4 at 0.31 degrees. Held at 0.3 V (``--at v_kick=0.3``) it locked in the same 3.02 us with tap 4 at 0.31 degrees.
+- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran again on commit 1efa208 with the chain extracted. The preset lag was 283 and 500 degrees at ss, 85 C, 182 and 382 at ff, -40 C, 287 and 502 with VDDD 0.18 V above VDDA at ss, and 182 and 382 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz. All eight lock runs reached READY after releasing the loop at 190 to 509 degrees, with tap 4 within 1.18 degrees, the worst pair within 1.33 degrees and the balance within 0.73 dB. The capture record (``records/capture.toml``, ss, 30 MHz, loop closed from a chosen lag) locked from 520 degrees, stayed at 541 degrees from 530 with LOCK_ERR high (commit 2019a40), and ran to the floor from 540, because the detectors' edge moves by 1.0 ns between a 43 and a 20 mV input at ss (``zcd_amp``).
+- Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit c14b58e, ss, 30 MHz, chain extracted) held VCTRL at VDDA until 0.3 us into PRESET and locked in 3.02 us with tap 4 at 0.31 degrees. Held at 0.3 V (``--at v_kick=0.3``) it locked in the same 3.02 us with tap 4 at 0.31 degrees. The recorded run ``retry`` at ff, 11 MHz (commit 9eaca39, schematic chain) released the nominal preset at 162 degrees, below the capture range; the loop ran to VDDA, timed out, and READY rose on the second attempt 29.3 us after PD_N, 3.6 us after the retry's release at 108 degrees, which locked by slipping a cycle. With the higher-lag trim first, an earlier run of the same record (commit 96213dc) released the retry at 214 degrees and locked inside the capture range. At ss, 32 MHz (commit cae1160) the nominal preset released at 502 degrees and locked on the first attempt.
 - Finding 6: ``pfd_skew`` in the sign-off run gave a window of 0.38 ns (ff) to 0.66 ns (ss). The ff, -40 C crossing gave 0.342 ns, under the 0.35 ns of the fast-corner row, which that crossing does not sign.
 - Finding 7: ``los`` asserted LOS 152 to 253 ns after the last REF edge. The recorded run ``ifgap`` (commit dc77e2c, tt, 20 MHz) stopped the IF for 2 us after READY: READY fell 196 ns later and rose again 1.53 us after the IF returned, with tap 4 at 0.02 degrees. The 100 us supply ramp with PD_N high (``ramp``, commit 1efa208, tt, 20 MHz) ended locked, with tap 4 at 0.02 degrees, the worst pair at 0.23 degrees and the balance at 0.25 dB. On the way READY first rose at 66.5 us with VDDD at 1.20 V, fell 1.4 us later as the supplies kept rising, and rose for good at 81.0 us with VDDD at 1.46 V, 18 us before the supplies reached 99%. The co-simulated sequencer left reset near 22 us, with VDDD at about 0.4 V, and timed out twice before the preset had the headroom to work. Nothing holds the sequencer in reset below the operating supply range.
 - Finding 8: the lock runs of the sign-off printed a correction of 0.21 to 0.33 a cycle wherever the loop was released more than 10 degrees from lock.

@@ -48,7 +48,7 @@ The plot shows the ss, 30 MHz lock run of the same sign-off, drawn by `python3 -
 
 ![Drawn chain](doc/uq_chain.png)
 
-The drawn chain (`make layout`, picture by `make picture`) is one row of 2.1 mm: the input buffer, five identical section-and-buffer stages in the same orientation, the tap loads and the three detector dummies, whose 500 um bias resistors stand up from the row. It has no DRC error in Magic's rules and the PDK's KLayout deck and matches its schematic (`signoff run signoff/uq_chain.toml`).
+The drawn chain (`make layout`, picture by `make picture`) is 480 by 572 um: the input buffer on top, then one section-and-buffer stage a row, all identical and in the same orientation, with each tap leaving its row where the stage ends and entering the next from the left. The tap loads and the three detector dummies sit at the row ends, and VCM runs below each row between two VSSA shields. It has no DRC error in Magic's rules and the PDK's KLayout deck and matches its schematic (`signoff run signoff/uq_chain.toml`).
 
 ## Use
 
@@ -60,7 +60,7 @@ Tests:
 
     make test
 
-`make wake`, `make psr`, `make mc`, `make preset`, `make stab` and `make start` run the other benches with the same arguments, on the extracted chain. `make layout lvs pex` draws the chain, matches it and extracts it. `make crossings` runs the preset and lock benches at the corner crossings and supply splits, and `signoff sim records/records.toml kick|ifgap|ramp --corner tt --at freq=20e6` the recorded runs (a railed VCTRL, a lost IF, a 100 us supply ramp). `make signoff` runs the whole sign-off.
+`make wake`, `make psr`, `make mc`, `make preset`, `make stab` and `make start` run the other benches with the same arguments, on the extracted chain. `make layout lvs pex` draws the chain, matches it and extracts it. `make crossings` runs the preset and lock benches at the corner crossings and supply splits, and `signoff sim records/records.toml kick|ifgap|ramp|retry --corner tt --at freq=20e6` the recorded runs (VCTRL held at VDDA or at `--at v_kick=0.3` into PRESET, a lost IF, a 100 us supply ramp, a retry after a failed acquisition), and `signoff sim records/capture.toml capture --corner ss --at freq=30e6 --at lag_start=530` closes the loop from a chosen chain lag. `make signoff` runs the whole sign-off.
 
 The project needs `signoff`, the sign-off command of this machine, as well as ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
