@@ -15,36 +15,36 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the sign-off run that .ci/run made on a clean clone of commit 77756b1 on 2026-12-23 (`signoff run signoff/uluquad.toml`, SIGNOFF FAIL). The run failed because the post-processing of the tt, 20 MHz lock stopped when the loop was released within 10 degrees of lock, where the correction per cycle has nothing to measure; that figure is now left out in that case, and the tt, 20 MHz lock figures below come from the same run's waveform processed again with the corrected code. Every other failing row was on the pending list, and the drawn chain's own sign-off ended SIGNOFF OPEN. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the sign-off run that .ci/run made on a clean clone of commit 2019a40 on 2026-12-23 (`signoff run signoff/uluquad.toml`). That run ended SIGNOFF FAIL on three rows that were not on the pending list: stage_flatness (0.161 dB at ss) and the PFD window rows, whose bench stopped on a time step that was too small under a 20 ps step limit. Commit e56029d restores the bench's 7 ps step and lists stage_flatness as pending, with no circuit change. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.10 / 0.13 / 0.66 | 0.37 / 0.22 / 0.42 | 1.21 / 0.05 / 0.63 | 5 deg |
-| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.30 / 0.43 / 0.39 | 0.38 / 0.43 / 0.47 | 1.00 / 0.49 / 0.40 | 3 deg (stretch 1.5) |
-| amplitude balance, 12 / 20 / 30 MHz | lock | 0.15 / 0.36 / 0.40 | 0.16 / 0.12 / 0.22 | 0.38 / 0.52 / 0.46 | 1.0 dB (stretch 0.5) |
-| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 5.89 | | | 3 deg, open |
-| PD_N to READY, 20 MHz | wake | 2.43 | 3.53 | 2.43 | 4 us |
-| tap 4 at READY after wake-up, 20 MHz | wake | 0.13 | 0.32 | 0.05 | 5 deg |
+| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.08 / 0.20 / 0.71 | 0.37 / 0.20 / 0.41 | 1.20 / 0.03 / 0.63 | 5 deg |
+| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.18 / 0.25 / 0.57 | 0.31 / 0.18 / 0.33 | 0.49 / 0.15 / 0.51 | 3 deg (stretch 1.5) |
+| amplitude balance, 12 / 20 / 30 MHz | lock | 0.20 / 0.41 / 0.45 | 0.11 / 0.15 / 0.27 | 0.42 / 0.57 / 0.51 | 1.0 dB (stretch 0.5) |
+| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 6.97 | | | 3 deg, open |
+| PD_N to READY, 20 MHz | wake | 2.48 | 3.58 | 2.43 | 4 us |
+| tap 4 at READY after wake-up, 20 MHz | wake | 0.13 | 0.35 | 0.06 | 5 deg |
 | supply power, 20 MHz | lock | 3.52 | | | 4.0 mW |
-| power-down current | wake | 0.86 | 0.81 | 2.03 | 2 uA, open |
-| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 23.4 / 22.7 | 23.9 / 23.2 | 22.4 / 21.2 | 30 dB, open |
-| buffer phase margin | stab | 72.6 | 72.4 | 71.6 | 60 deg |
+| power-down current, last 1 us of 3.5 us | wake | 0.061 | 0.052 | 0.348 | 2 uA |
+| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 26.1 / 25.1 | 25.9 / 25.2 | 25.6 / 23.7 | 30 dB, open |
+| buffer phase margin | stab | 73.5 | 72.7 | 73.1 | 60 deg |
 | load OTA phase margin | stab | 94.0 | 94.4 | 93.7 | 60 deg |
-| reference current after start-up events | start | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| chain lag at the preset point, 12 / 30 MHz | preset | 231 / 445 | 288 / 503 | 182 / 382 | 190 to 530 deg, open |
-| chain lag at release in the lock run, 12 / 20 / 30 MHz | lock | 241 / 353 / 451 | 300 / 416 / 510 | 190 / 291 / 387 | none |
-| T0 drift over the measured cycles, 12 / 20 / 30 MHz | lock | 1.3 / 0.9 / 0.7 | 1.6 / 1.0 / 0.8 | 1.4 / 0.9 / 0.7 | 5 mV |
-| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.54 / 2.38 / 2.32 | 4.54 / 3.48 / 3.12 | 3.54 / 2.23 / 1.86 | none |
-| detector offset from mismatch, 3 sigma | zcd_match, 30 samples | 1.11 | | | 0.5 deg, open |
-| worst stage of the drawn chain alone, 20 MHz | chain_ac | 0.99 | 0.85 | 1.03 | 1.0 deg, open at ff |
+| stage gain spread, 12 to 30 MHz | stage_ac | 0.108 | 0.161 | 0.061 | 0.15 dB, open at ss |
+| chain lag at the preset point, 12 / 30 MHz | preset | 232 / 445 | 289 / 503 | 182 / 382 | 190 to 530 deg, open |
+| chain lag at release in the lock run, 12 / 20 / 30 MHz | lock | 240 / 353 / 451 | 301 / 417 / 511 | 189 / 290 / 386 | none |
+| T0 drift over the measured cycles, 12 / 20 / 30 MHz | lock | 1.2 / 0.8 / 0.6 | 1.4 / 0.9 / 0.7 | 1.3 / 0.9 / 0.6 | 5 mV |
+| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.87 / 2.48 / 2.36 | 4.54 / 3.58 / 3.19 | 3.62 / 2.53 / 1.86 | none |
+| detector offset from mismatch, 3 sigma | zcd_match, 30 samples | 0.98 | | | 0.5 deg, open |
+| LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | 2 of 10 samples | | | none in any, open |
 
-The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
+The drawn chain's own sign-off (`signoff run signoff/uq_chain.toml`) ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, chain_phase met at every corner and the planted probe pad caught. The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
 
-CI on 8 cores took 34 minutes of wall time on 77756b1. The README's lock run took 4.9 CPU-minutes, the sign-off of uluquad 172 CPU-minutes (1545 s wall) and that of the drawn chain 5.8 CPU-minutes (153 s wall), 183 CPU-minutes of simulation in all, over the 150 that CI must fit. .ci/run on a clean clone of the next commit with the same circuits, 440c053, ended SIGNOFF OPEN for both configurations and exited 0 in 30 minutes: the README's lock run took 6.3 CPU-minutes, the sign-off of uluquad 143 (1184 s wall) and that of the chain 5.8, 155 CPU-minutes in all, still 5 over the budget. The figures it printed for the open rows match the table except the detector offset (1.09 deg); its other figures were not compared.
+CI on 8 cores took 17 minutes of wall time on 2019a40. The README's lock run took 3.4 CPU-minutes, the sign-off of uluquad 86 CPU-minutes (681 s wall) and that of the drawn chain 3.5 CPU-minutes (92 s wall), 93 CPU-minutes of simulation in all against the budget of 150. The 7 ps PFD bench adds about 3.4 CPU-minutes.
 
 ![Lock at ss, 30 MHz](doc/lock_ss_30MHz.png)
 
-The plot shows the ss, 30 MHz lock run of the same sign-off, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 510 degrees of chain lag and READY rises once.
+The plot shows the ss, 30 MHz lock run of the sign-off of 77756b1, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 510 degrees of chain lag and READY rises once.
 
 ![Drawn chain](doc/uq_chain.png)
 
