@@ -116,4 +116,4 @@ Integration
 - **Lock-point search ran away.** The search loop used ``dowhile`` to fold each stage's phase, which runs its body once even when the phase is already in range. It uses ``while``. A loop variable named ``v`` also clashed with the ``v()`` function.
 - **Loop offset of 2.5 degrees at ff.** The pump's down branch idled on a PMOS diode near 1 V while VCTRL sat near 0.5 V, so each time DN turned on the charge on the sink node went into the loop capacitor: 9.8 fC a cycle at ff, 5.3 fC at tt. The down dump is now an NMOS diode at the TAIL UNIT density fed by a mirror of twice the pump current, so it idles at VCTRL. The charge error fell to 0.3 to 0.4 fC at every corner and the tap 4 error at tt, 20 MHz from 1.5 to under 1 degree.
 - **184 uA in power-down at ff.** The detector's second stage lost its supply through the power-down header and its output floated, so every VDDD gate behind it conducted. A PMOS now parks that node high in power-down, and the detector draws 47 nA from VDDD there.
-
+- **PFD window bench stopped under a 20 ps step limit.** To save run time the bench's transient was given a 20 ps maximum step, which gave the same windows on the first PFD. With the high-Vt PFD the tt run stopped on a time step too small at 85 ns, and the sign-off of 2019a40 had no window figures. The bench is back to its 7 ps step.
