@@ -6,25 +6,25 @@ S {}
 E {}
 T {input pair} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 40 0 0 {name=M1 L=0.5 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 10 0 1 {name=l0 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 120 10 0 1 {name=l0 sig_type=std_logic lab=drain1}
 C {lab_pin.sym} 80 40 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 120 70 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 40 0 1 {name=l3 sig_type=std_logic lab=VSSA}
 T {lvt for tail headroom at ss cold} 160 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 40 0 0 {name=M2 L=0.5 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 10 0 1 {name=l4 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 540 10 0 1 {name=l4 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 500 40 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 540 70 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 40 0 1 {name=l7 sig_type=std_logic lab=VSSA}
 T {matched half} 580 30 0 0 0.25 0.25 {}
 T {mirror load} 0 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 240 0 0 {name=M3 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 240 0 0 {name=M3 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 240 0 0 {name=l9 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 270 0 1 {name=l10 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 240 0 1 {name=l11 sig_type=std_logic lab=VDDA}
-T {lvt for headroom, L=1 for supply rejection} 160 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 240 0 0 {name=M4 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt and wide for headroom above the cascode} 160 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 240 0 0 {name=M4 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 210 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 500 240 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 540 270 0 1 {name=l14 sig_type=std_logic lab=OUT}
@@ -44,6 +44,19 @@ C {lab_pin.sym} 80 640 0 0 {name=l21 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 120 670 0 1 {name=l22 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 640 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 T {two NB units long, about 2 Iref/5} 160 630 0 0 0.25 0.25 {}
+T {pair cascodes} 800 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 40 0 0 {name=M5 L=0.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 920 10 0 1 {name=l30 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 880 40 0 0 {name=l31 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 920 70 0 1 {name=l32 sig_type=std_logic lab=drain1}
+C {lab_pin.sym} 920 40 0 1 {name=l33 sig_type=std_logic lab=VSSA}
+T {native, gate on OUT shields M1 from VDDA} 960 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 40 0 0 {name=M6 L=0.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1340 10 0 1 {name=l34 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1300 40 0 0 {name=l35 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1340 70 0 1 {name=l36 sig_type=std_logic lab=drain2}
+C {lab_pin.sym} 1340 40 0 1 {name=l37 sig_type=std_logic lab=VSSA}
+T {matches the drain of M1} 1380 30 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=INP}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=INN}
 C {opin.sym} -300 60 0 0 {name=p2 lab=OUT}
