@@ -126,11 +126,13 @@ proc device {model params} {
     set left {}
     set right {}
 
-    foreach kind {psubdiffcont nsubdiffcont} {
+    foreach kind {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont} {
         if {![dict exists $rects $kind]} continue
         set ring $kind
-        set sides [lsort -integer -index 0 [dict get $rects $kind]]
-        set left [lindex $sides 0]
+        # Thick-oxide taps overhang their contacts, so ring spacing counts
+        # from the tap diffusion.
+        set sides [concat [dict get $rects $kind] [dict get $rects [string map {cont ""} $kind]]]
+        set left [lindex [lsort -integer -index 0 $sides] 0]
         set right [lindex [lsort -integer -index 2 $sides] end]
         set vias [rects_over $rects viali $kind]
         lassign [lindex $vias 0] x1 y1 x2 y2
@@ -138,7 +140,7 @@ proc device {model params} {
     }
 
     if {[string match *fet* $model]} {
-        set stripes [rects_over $rects viali {ndiffc pdiffc}]
+        set stripes [rects_over $rects viali {ndiffc pdiffc mvndiffc mvpdiffc}]
         set index 0
         foreach stripe $stripes {
             lassign $stripe x1 y1 x2 y2
@@ -234,11 +236,12 @@ proc pair {cell first second prefix nets} {
 proc ota_row {cell prefix nets mirrored} {
     set tails [concat [single $cell XMF1 $prefix $nets] [single $cell XMT1 $prefix $nets]]
     set input [pair $cell XM1 XM2 $prefix $nets]
+    set cascode [pair $cell XM5 XM6 $prefix $nets]
     set load [pair $cell XM3 XM4 $prefix $nets]
     if {$mirrored} {
-        return [concat $load $input [lreverse $tails]]
+        return [concat $load $cascode $input [lreverse $tails]]
     }
-    return [concat $tails $input $load]
+    return [concat $tails $input $cascode $load]
 }
 
 # ROW BUILDER
