@@ -129,7 +129,7 @@ C {lab_pin.sym} 540 1410 0 1 {name=l46 sig_type=std_logic lab=f}
 C {lab_pin.sym} 500 1440 0 0 {name=l47 sig_type=std_logic lab=e}
 C {lab_pin.sym} 540 1470 0 1 {name=l48 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 540 1440 0 1 {name=l49 sig_type=std_logic lab=VSSA}
-T {no feedback cap, full gain} 580 1430 0 0 0.25 0.25 {}
+T {no feedback cap} 580 1430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1440 0 0 {name=M31 L=1 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 1410 0 1 {name=l50 sig_type=std_logic lab=hd3}
 C {lab_pin.sym} 920 1440 0 0 {name=l51 sig_type=std_logic lab=e}
@@ -148,6 +148,18 @@ C {lab_pin.sym} 80 1640 0 0 {name=l59 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 120 1670 0 1 {name=l60 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 1640 0 1 {name=l61 sig_type=std_logic lab=VSSA}
 T {parks f low} 160 1630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1640 0 0 {name=M36 L=2 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1610 0 1 {name=l300 sig_type=std_logic lab=f}
+C {lab_pin.sym} 500 1640 0 0 {name=l301 sig_type=std_logic lab=f}
+C {lab_pin.sym} 540 1670 0 1 {name=l302 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 540 1640 0 1 {name=l303 sig_type=std_logic lab=VSSA}
+T {1/8 of M30, holds the bias loop gain near 10} 580 1630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1640 0 0 {name=M37 L=2 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 1610 0 1 {name=l304 sig_type=std_logic lab=hd3}
+C {lab_pin.sym} 920 1640 0 0 {name=l305 sig_type=std_logic lab=f}
+C {lab_pin.sym} 960 1670 0 1 {name=l306 sig_type=std_logic lab=f}
+C {lab_pin.sym} 960 1640 0 1 {name=l307 sig_type=std_logic lab=VDDA}
+T {1/8 of M31, off with the header in power-down} 1000 1630 0 0 0.25 0.25 {}
 T {SECOND FEEDBACK} 0 1740 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 1840 0 0 {name=R30 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 1810 0 0 {name=l248 sig_type=std_logic lab=f}
