@@ -153,7 +153,7 @@ C {lab_pin.sym} 540 1610 0 1 {name=l300 sig_type=std_logic lab=f}
 C {lab_pin.sym} 500 1640 0 0 {name=l301 sig_type=std_logic lab=f}
 C {lab_pin.sym} 540 1670 0 1 {name=l302 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 540 1640 0 1 {name=l303 sig_type=std_logic lab=VSSA}
-T {1/8 of M30, holds the bias loop gain near 10} 580 1630 0 0 0.25 0.25 {}
+T {1/8 of M30, bias loop gain near 17 dB} 580 1630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 1640 0 0 {name=M37 L=2 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 1610 0 1 {name=l304 sig_type=std_logic lab=hd3}
 C {lab_pin.sym} 920 1640 0 0 {name=l305 sig_type=std_logic lab=f}
