@@ -145,8 +145,8 @@ The first whole circuit was reviewed on its netlists, benches and waveforms, wit
    * - 21
      - The section OTAs and buffers injected VDDA on the odd taps, 25.7 to 26.5 dB at tt.
      - serious
-     - Not fixed in the drawn chain. A native cascode met the row on the schematic but raised the amplitude balance to 0.85 dB.
-     - ``section`` bench (injection per block); ``psr``. The row is open.
+     - A native thick-oxide cascode between each input pair device and its mirror in the section OTAs and buffers, drawn in the chain, with the tunable OTA trimmed again and the preset resistor re-centred.
+     - ``section`` bench (injection per block); ``psr``.
    * - 22
      - READY rose above VDDD/2 while VDDD ramped with PD_N low.
      - serious
@@ -171,18 +171,24 @@ Figures named as from the sign-off run come from the .ci/run sign-off of commit 
 - Finding 1: in the sign-off run ``stage_ac`` gave a stage gain spread of 0.04 to 0.12 dB over the three corners, and the lock runs a worst amplitude balance of 0.52 dB (ff, 20 MHz).
 - Finding 2: in the sign-off run ``ota_gm`` reached 366 to 462 uS with the tail 165 to 339 mV above Vdsat at 330 uS, biased from uq_bias.
 - Finding 3: every lock run printed the signed lag of each pin against T0, with TAP(k+1) lagging TAP(k) by 89 to 91 degrees.
-- Findings 4 and 15: in the sign-off run the preset bench gave 182 to 503 degrees over the corners at 12 and 30 MHz, and 240 to 494 over 10 mismatch samples at tt. The lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The ff, 12 MHz preset is 8 degrees below the 190 degree row, on purpose (pending list). The crossings ran again on commit 1efa208 with the chain extracted. The preset lag was 283 and 500 degrees at ss, 85 C, 182 and 382 at ff, -40 C, 287 and 502 with VDDD 0.18 V above VDDA at ss, and 182 and 382 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz. All eight lock runs reached READY after releasing the loop at 190 to 509 degrees, with tap 4 within 1.18 degrees, the worst pair within 1.33 degrees and the balance within 0.73 dB. The capture record (``records/capture.toml``, ss, 30 MHz, loop closed from a chosen lag) locked from 520 degrees, stayed at 541 degrees from 530 with LOCK_ERR high (commit 2019a40), and ran to the floor from 540, because the detectors' edge moves by 1.0 ns between a 43 and a 20 mV input at ss (``zcd_amp``).
+- Findings 4 and 15: in the sign-off of bcd3c94 (native cascode, Rd 2.5% shorter) the preset bench gave 191.0 to 512.6 degrees over the corners at 12 and 30 MHz, and 230.5 to 254.4 (12 MHz) and 447.0 to 474.4 (30 MHz) over 10 mismatch samples at tt, so both preset rows are met. In the sign-off of 77756b1 it gave 182 to 503 over the corners, with ff, 12 MHz below the row on purpose, and the lock runs released the loop at 190 (ff, 12 MHz) to 510 degrees (ss, 30 MHz) and locked at every corner and frequency. The crossings ran again on commit 1efa208 with the chain extracted. The preset lag was 283 and 500 degrees at ss, 85 C, 182 and 382 at ff, -40 C, 287 and 502 with VDDD 0.18 V above VDDA at ss, and 182 and 382 with VDDD 0.18 V below VDDA at ff, at 12 and 30 MHz. All eight lock runs reached READY after releasing the loop at 190 to 509 degrees, with tap 4 within 1.18 degrees, the worst pair within 1.33 degrees and the balance within 0.73 dB. The capture record (``records/capture.toml``, ss, 30 MHz, loop closed from a chosen lag) locked from 520 degrees, stayed at 541 degrees from 530 with LOCK_ERR high (commit 2019a40), and ran to the floor from 540, because the detectors' edge moves by 1.0 ns between a 43 and a 20 mV input at ss (``zcd_amp``).
 - Findings 5 and 17: ``cp_match`` in the sign-off run gave a preset settle of 48 to 176 ns, up from 0 V and down from VDDA. The recorded run ``kick`` (commit c14b58e, ss, 30 MHz, chain extracted) held VCTRL at VDDA until 0.3 us into PRESET and locked in 3.02 us with tap 4 at 0.31 degrees. Held at 0.3 V (``--at v_kick=0.3``) it locked in the same 3.02 us with tap 4 at 0.31 degrees. The recorded run ``retry`` at ff, 11 MHz (commit 9eaca39, schematic chain) released the nominal preset at 162 degrees, below the capture range; the loop ran to VDDA, timed out, and READY rose on the second attempt 29.3 us after PD_N, 3.6 us after the retry's release at 108 degrees, which locked by slipping a cycle. With the higher-lag trim first, an earlier run of the same record (commit 96213dc) released the retry at 214 degrees and locked inside the capture range. At ss, 32 MHz (commit cae1160) the nominal preset released at 502 degrees and locked on the first attempt.
 - Finding 6: ``pfd_skew`` in the sign-off run gave a window of 0.38 ns (ff) to 0.66 ns (ss). The ff, -40 C crossing gave 0.342 ns, under the 0.35 ns of the fast-corner row, which that crossing does not sign.
 - Finding 7: ``los`` asserted LOS 152 to 253 ns after the last REF edge. The recorded run ``ifgap`` (commit dc77e2c, tt, 20 MHz) stopped the IF for 2 us after READY: READY fell 196 ns later and rose again 1.53 us after the IF returned, with tap 4 at 0.02 degrees. The 100 us supply ramp with PD_N high (``ramp``, commit 1efa208, tt, 20 MHz) ended locked, with tap 4 at 0.02 degrees, the worst pair at 0.23 degrees and the balance at 0.25 dB. On the way READY first rose at 66.5 us with VDDD at 1.20 V, fell 1.4 us later as the supplies kept rising, and rose for good at 81.0 us with VDDD at 1.46 V, 18 us before the supplies reached 99%. The co-simulated sequencer left reset near 22 us, with VDDD at about 0.4 V, and timed out twice before the preset had the headroom to work. Nothing holds the sequencer in reset below the operating supply range.
 - Finding 8: the lock runs of the sign-off printed a correction of 0.21 to 0.33 a cycle wherever the loop was released more than 10 degrees from lock.
-- Findings 9 and 21: ``psr`` in the sign-off run gave 21.2 to 23.9 dB on TAP1 and TAP3 against 30, and the row is open. The ``section`` bench at tt, 20 MHz (commit 5e9f80d) printed -27.7 dB of VDDA injection from each section and -34.5 dB from each buffer.
+- Findings 9 and 21: with the native cascode, ``psr`` in the sign-off of bcd3c94 gave 31.2 (ff, 30 MHz) to 35.1 dB on the worst tap against 30, on the extracted chain. Before it the sign-off of e56029d gave 23.7 to 26.1 dB, and the ``section`` bench at tt, 20 MHz (commit 5e9f80d) printed -27.7 dB of VDDA injection from each section and -34.5 dB from each buffer.
 - Findings 10 and 23: the sign-off of uluquad took 172 CPU-minutes (1545 s on 8 cores) and that of the drawn chain 5.8, with 4.9 more for the README's lock run, 183 in all against 150. The extracted chain costs about 1.7 times the schematic's CPU time in a psr run after merging its units, and 3.5 times before.
 - Finding 14: .ci/run ran ``make lock FREQ=20e6 CORNER=ss TEMP=-40`` and ``make test`` first, on a clean clone with an empty HOME, and both passed.
 - Finding 16: the measurement tests recover a 127.7 degree phase on an 80 mV ramp and an 85 degree phase on an exponentially settling level to within 1 degree, and show the constant-offset fit off by more than 5 degrees.
 - Finding 18: ``t0_settled`` in the sign-off run gave 0.7 to 1.6 mV of T0 drift over the measured cycles. Before the bypass change it was 7.8 mV at ff, 12 MHz (commit a68f1f4).
 - Finding 19: ``start`` gave a reference current within 0.2% of the forced start after every event at every corner, with start times of 0.08 to 1.08 us (commit dc77e2c). With the start-up kick tied off by hand, the bench stopped with no start-up inside the 5% band, so the row could not pass.
-- Finding 20: ``zcd_match`` gave 1.11 degrees at 3 sigma over 30 samples against 16.7 with the first detector, and ``mc`` 5.89 degrees mean plus 3 sigma against 6.1 before. Both rows are open.
+- Finding 20: ``zcd_match`` gave 1.11 degrees at 3 sigma over 30 samples against 16.7 with the first detector, and 1.07 in the sign-off of bcd3c94 with the damped second stage. ``mc`` in that sign-off gave 3.96 degrees mean plus 3 sigma against 6.97 in that of e56029d, the gain coming from the native cascode. Both rows are open. In those mc samples tap 4 had a sigma of 0.84 degrees from 360, against 0.40 from the detector pair alone, so part of the loop offset still has no known source.
 - Finding 22: ``ready_in_powerdown`` and ``ready_after_powerdown`` gave at most 1.4% of VDDD. Before the output stage change READY reached 82% of VDDD at 0.3 V of the ramp (commit 3f80a55, ff).
-- Case 12: in the sign-off run 5 of 10 mc samples at 12 MHz raised LOCK_ERR in their last 8 cycles, and the row is open.
+- Case 12: in the sign-off of bcd3c94 one of 10 mc samples at 12 MHz raised LOCK_ERR in its last 8 cycles (5 of 10 in that of 77756b1), and the row is open.
 - Case 13: the quadrature rows are now judged on the extracted chain and are met at every corner.
+
+Found on the drawn circuit
+--------------------------
+
+- The detectors' second stage rang inside the IF band. Its self-bias loop had two poles and 37 dB of gain, and crossed unity at 15 to 21 MHz with 7 to 29 degrees of margin, so an .ac run of one detector peaked by 10 to 20 dB at 15 (ss), 18 (tt) and 22 MHz (ff). The dummies carried it into the tap load, where it showed as stage_flatness at 0.161 dB at ss. A diode-connected inverter at 1/8 size on the stage output now gives 82 to 87 degrees, and the dummies keep only their first stage with a passive load for the rest, to hold the power at 3.80 mW (sign-off of bcd3c94). The capture record at ss, 30 MHz on bcd3c94 locks from 535 and 540 degrees and goes to a false lock near 699 degrees from 550 and 560. Before the change it stayed at 541 degrees from 530.
+

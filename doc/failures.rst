@@ -57,6 +57,8 @@ Detectors, PFD and loss of signal
 - **First stage slow after release.** With 3 Mohm of feedback and a 40 ns release ramp, settling took 554 ns at tt and 656 ns at ss. The feedback is 1.6 Mohm and the ramp 20 ns, which gives 254 and 256 ns.
 - **RC window delay spread as much as the gates.** Tripling R92 added 0.28 ns to the window at ff and over 0.53 ns at ss. R92 was shortened instead, which centres the window at 0.38 ns (ff) to 0.66 ns (ss).
 - **Detector edge moved with tap amplitude.** The self-biased second stage clipped at 43 mV but only partly at 20 mV, and it centres its input on the mean of its output, so the edge moved by 1.0 ns at ss, 30 MHz (zcd_amp). This is what put the capture edge near 520 degrees there. A 19 fF capacitor across the stage kept it linear and brought the shift to 0.16 to 0.17 ns and the capture edge to between 535 and 540 degrees (records/capture.toml), but raised the detector offset from 0.33 to 0.47 degrees at 1 sigma, so it was not adopted. A third self-biased stage made the shift worse (-0.7 to -1.0 ns at tt), and a lighter threshold fixed ss only (-0.4 ns at tt, -0.86 at ff). A duty-cycle servo or a differential limiter is the next thing to try.
+- **Second stage rang inside the IF band.** The second stage had no feedback capacitor and was self-biased by a 1 Mohm line from f back to e. The line into e made a pole near 0.9 MHz, and the output node a second one a few MHz up, so the bias loop crossed unity at 15 to 21 MHz with 7 to 29 degrees of margin (loop broken at e). An .ac run of one detector showed f peaking by 10 to 20 dB at 15 MHz (ss), 18 MHz (tt) and 22 MHz (ff), with a dip of 7 to 10 dB at b. The dummies on T1 to T3 carried the same feature into the tap load, which put a bump near 15 MHz into the stage gain at ss (stage_ac, 0.161 dB of spread against 0.15). The lumped 2 x 500 um line of the real detector hid part of it, with 22 degrees of margin where the 100 um segments give 10. A capacitor at the middle of the line only moved the peak lower (0.2 pF gave 6.7 MHz). A diode-connected low-Vt inverter at 1/8 of the stage's W/L on f lowers the loop gain from 37 to 17 dB, and the loop now crosses at 5.5 to 7 MHz with 82 to 87 degrees of margin. Both lines in both cells are drawn as 100 um segments. The edge shift between 43 and 20 mV fell from 1.01 to 0.38 ns at ss (zcd_amp), and the capture record at ss, 30 MHz now locks from 535 degrees (it stayed at 541 from 530 before). The stage gain at the IF fell from about 22 to 13 dB, and the detector offset rose from 0.98 to 1.07 degrees at 3 sigma on the schematic (branch helper/zcd2).
+- **Diode load took the power over the row.** The diode load conducts hard while f swings to the rails, which adds about 21 uA a detector at tt. With five detectors and the cascode chain the tt, 20 MHz power would have been about 4.07 mW against 4.0. The dummies keep only their input capacitor, first stage, start-up switches and C5, and the rest of the second stage is replaced by 27 fF and two 100 kohm segments to VSSA. Each dummy draws 34 uA at tt instead of 79, and the power is 3.80 mW. The admittance at IN matches the real detector within 1.9% and 0.8 degrees at tt and ff but only within 2.7% and 1.1 degrees at ss, because the real second stage's Miller conductance falls with frequency, which no resistor and capacitor network does. Biasing e back from b kept almost no current in the line and gave 5.4% at tt, and MOS capacitors biased from VDDA took the M30 gate 0.74 V above VDDA at release.
 - **Detector headers leaked.** Wider headers raised the VDDA leakage to about 115 nA per detector at ff. They are high-Vt, at about 7 nA.
 
 - **Detector rang for 1 us.** A 4 Mohm feedback resistor drawn as if res_high_po had 2 kohm a square was a 4 mm line, and its own capacitance added a second pole to the bias loop. The feedback is 3 Mohm with a 43 fF MIM across the amplifier, for a 1.1 MHz corner.
@@ -71,7 +73,7 @@ Detectors, PFD and loss of signal
 Supply rejection of the chain
 -----------------------------
 
-The attempts at the 30 dB supply rejection row are recorded here. None is in the drawn chain, which keeps the first-cut OTAs (26.9 dB at tt, 30 MHz, extracted).
+The attempts at the 30 dB supply rejection row are recorded here. The last one, the native cascode, is in the drawn chain now. The first-cut OTAs gave 26.9 dB at tt, 30 MHz, extracted.
 
 - **Longer pair and mirror channels.** The NMOS low-Vt intrinsic gain stayed near 90 to 115 in weak inversion, and the wider pairs coupled VDDA into VCM through the pair's gate-drain overlap, because M1 has VCM on its gate and the mirror node on its drain. The worst tap fell to 22.8 dB.
 - **Mirror L=1.5 and a standard-Vt mirror.** The section injection improved to -38 dB, but together with the other changes the stage gain rose to 0.8 dB at ff, three times over on one tap pair.
@@ -79,6 +81,7 @@ The attempts at the 30 dB supply rejection row are recorded here. None is in the
 - **A 10 pF VCM capacitor.** Five times the VCM capacitance took the worst tap at tt, 30 MHz from 24.6 to 27.2 dB on the schematic, which is not enough alone, and it was not kept because it slows the VCM settle at wake-up.
 - **Native cascode with the tune ratio trimmed again.** On the section bench (schematic, commit c14b58e with the cells of the cascode trial, the tunable OTA's tail at W=17 and its floor at L=9) each section injected -32.6 to -34.9 dB and each buffer -39.5 to -41.5 dB at the 12 and 30 MHz lock points over the three corners. The stage gain was -0.25 to +0.17 dB, flat within 0.04 to 0.15 dB from 12 to 30 MHz, against -0.13 to +0.20 dB for the drawn OTAs, and the stage error 0.68 degrees at 1 sigma (30 samples, tt). It is not adopted yet, because its native devices are thick-oxide and the layout script does not draw them, and supply_rejection was not run on the whole circuit with it.
 - **Native cascode drawn.** The trimmed cascode cells were drawn with their thick-oxide devices (branch helper/casc, commit d718af4): the chain passed DRC and LVS with chain_phase at most 0.24 degrees, and psr on the extracted chain gave 31.3 to 35.2 dB at every corner at 12 and 30 MHz. It is not merged yet: the tt, 20 MHz power rose from 3.52 to 3.92 mW against 4.0, the buffer phase margin fell to 60.1 degrees at ff, and preset_window_mismatch missed at ff, 12 MHz and ss, 30 MHz (172.9 to 537.6 degrees), so the preset must be re-centred and the whole sign-off run on it first.
+- **Preset off-centre with the cascode.** The cascode chain moved the preset lag to 193.6 degrees at ff, 12 MHz and 515.1 at ss, 30 MHz. Rd was cut by 2.5% in all three segments, which keeps the retry ratios and gives 190.9 to 511.5 degrees over the corners (sign-off of 72a26c3). Holding ss, 30 MHz at 505 degrees would need 7% less Rd and put ff, 12 MHz near 186, because the ratio of the two ends is set by the chain and the frequency range, not by Rd. At 511.5 degrees the ss, 30 MHz lock releases at 520 degrees and locks once. That sign-off met supply_rejection (31.3 to 35.2 dB), preset_window and stage_flatness (0.131 dB at ss), with power at 3.925 mW against 4.0 and the buffer phase margin at 60.1 degrees at ff, and the ss, 12 MHz lock has the worst tap pair at 0.70 dB, inside the 1.0 dB row but over the 0.5 dB stretch.
 
 Mismatch of the sections
 ------------------------
