@@ -15,40 +15,42 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the sign-off run that .ci/run made on a clean clone of commit 2019a40 on 2026-12-23 (`signoff run signoff/uluquad.toml`). That run ended SIGNOFF FAIL on three rows that were not on the pending list: stage_flatness (0.161 dB at ss) and the PFD window rows, whose bench stopped on a time step that was too small under a 20 ps step limit. Commit e56029d restores the bench's 7 ps step and lists stage_flatness as pending, with no circuit change. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the sign-off run that .ci/run made on a clean clone of commit 2868edb on 2026-12-23 (`signoff run signoff/uluquad.toml`), which ended SIGNOFF OPEN: everything that failed is on the pending list. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.08 / 0.20 / 0.71 | 0.37 / 0.20 / 0.41 | 1.20 / 0.03 / 0.63 | 5 deg |
-| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.18 / 0.25 / 0.57 | 0.31 / 0.18 / 0.33 | 0.49 / 0.15 / 0.51 | 3 deg (stretch 1.5) |
-| amplitude balance, 12 / 20 / 30 MHz | lock | 0.20 / 0.41 / 0.45 | 0.11 / 0.15 / 0.27 | 0.42 / 0.57 / 0.51 | 1.0 dB (stretch 0.5) |
-| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 6.97 | | | 3 deg, open |
-| PD_N to READY, 20 MHz | wake | 2.48 | 3.58 | 2.43 | 4 us |
-| tap 4 at READY after wake-up, 20 MHz | wake | 0.13 | 0.35 | 0.06 | 5 deg |
-| supply power, 20 MHz | lock | 3.52 | | | 4.0 mW |
-| power-down current, last 1 us of 3.5 us | wake | 0.061 | 0.052 | 0.348 | 2 uA |
-| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 26.1 / 25.1 | 25.9 / 25.2 | 25.6 / 23.7 | 30 dB, open |
-| buffer phase margin | stab | 73.5 | 72.7 | 73.1 | 60 deg |
-| load OTA phase margin | stab | 94.0 | 94.4 | 93.7 | 60 deg |
-| stage gain spread, 12 to 30 MHz | stage_ac | 0.108 | 0.161 | 0.061 | 0.15 dB, open at ss |
-| chain lag at the preset point, 12 / 30 MHz | preset | 232 / 445 | 289 / 503 | 182 / 382 | 190 to 530 deg, open |
-| chain lag at release in the lock run, 12 / 20 / 30 MHz | lock | 240 / 353 / 451 | 301 / 417 / 511 | 189 / 290 / 386 | none |
-| T0 drift over the measured cycles, 12 / 20 / 30 MHz | lock | 1.2 / 0.8 / 0.6 | 1.4 / 0.9 / 0.7 | 1.3 / 0.9 / 0.6 | 5 mV |
-| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.87 / 2.48 / 2.36 | 4.54 / 3.58 / 3.19 | 3.62 / 2.53 / 1.86 | none |
-| detector offset from mismatch, 3 sigma | zcd_match, 30 samples | 0.98 | | | 0.5 deg, open |
-| LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | 2 of 10 samples | | | none in any, open |
+| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.66 / 0.34 / 0.36 | 1.62 / 0.61 / 0.17 | 0.37 / 0.25 / 0.47 | 5 deg |
+| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.59 / 0.27 / 0.26 | 1.08 / 0.33 / 0.21 | 0.17 / 0.29 / 0.39 | 3 deg (stretch 1.5) |
+| amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.03 / 0.14 | 0.70 / 0.48 / 0.29 | 0.16 / 0.23 / 0.30 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
+| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.96 | | | 3 deg, open |
+| PD_N to READY, 20 MHz | wake | 2.53 | 3.53 | 2.48 | 4 us |
+| tap 4 at READY after wake-up, 20 MHz | wake | 0.45 | 0.76 | 0.21 | 5 deg |
+| supply power, 20 MHz | lock | 3.80 | | | 4.0 mW |
+| power-down current, last 1 us of 3.5 us | wake | 0.080 | 0.062 | 0.404 | 2 uA |
+| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 34.9 / 34.1 | 35.1 / 32.5 | 33.6 / 31.2 | 30 dB |
+| buffer phase margin | stab | 60.6 | 61.5 | 60.8 | 60 deg |
+| load OTA phase margin | stab | 90.4 | 91.2 | 89.8 | 60 deg |
+| stage gain spread, 12 to 30 MHz | stage_ac | 0.123 | 0.127 | 0.049 | 0.15 dB |
+| chain lag at the preset point, 12 / 30 MHz | preset | 240 / 459 | 295 / 513 | 191 / 399 | 190 to 530 deg |
+| chain lag at the preset point over 10 mismatch samples, 12 / 30 MHz | preset | 230 to 254 / 447 to 474 | | | 190 to 530 deg |
+| chain lag at release in the lock run, 12 / 20 / 30 MHz | lock | 247 / 364 / 465 | 305 / 425 / 520 | 196 / 303 / 402 | none |
+| T0 drift over the measured cycles, 12 / 20 / 30 MHz | lock | 1.2 / 0.8 / 0.6 | 1.5 / 1.0 / 0.7 | 1.3 / 0.9 / 0.7 | 5 mV |
+| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.71 / 2.38 / 2.42 | 4.38 / 3.58 / 3.16 | 3.62 / 2.43 / 2.02 | none |
+| detector offset from mismatch, 3 sigma | zcd_match, 30 samples | 1.07 | | | 0.5 deg, open |
+| detector settling after release | zcd | 253 | 304 | 252 | 500 ns |
+| LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | 1 of 10 samples | | | none in any, open |
 
 The drawn chain's own sign-off (`signoff run signoff/uq_chain.toml`) ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, chain_phase met at every corner and the planted probe pad caught. The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
 
-CI on 8 cores took 17 minutes of wall time on 2019a40. The README's lock run took 3.4 CPU-minutes, the sign-off of uluquad 86 CPU-minutes (681 s wall) and that of the drawn chain 3.5 CPU-minutes (92 s wall), 93 CPU-minutes of simulation in all against the budget of 150. The 7 ps PFD bench adds about 3.4 CPU-minutes.
+CI on 8 cores took 20 minutes of wall time on 2868edb. The README's lock run took 3.3 CPU-minutes, the sign-off of uluquad 108 CPU-minutes (853 s wall) and that of the drawn chain 4.8 CPU-minutes (125 s wall), 117 CPU-minutes of simulation in all against the budget of 150. The sign-off of uluquad took 89 CPU-minutes on e56029d, before the native-cascode chain.
 
 ![Lock at ss, 30 MHz](doc/lock_ss_30MHz.png)
 
-The plot shows the ss, 30 MHz lock run of the sign-off of 77756b1, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 510 degrees of chain lag and READY rises once.
+The plot shows the ss, 30 MHz lock run of the same CI sign-off, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 520 degrees of chain lag and READY rises once.
 
 ![Drawn chain](doc/uq_chain.png)
 
-The drawn chain (`make layout`, picture by `make picture`) is 480 by 572 um: the input buffer on top, then one section-and-buffer stage a row, all identical and in the same orientation, with each tap leaving its row where the stage ends and entering the next from the left. The tap loads and the three detector dummies sit at the row ends, and VCM runs below each row between two VSSA shields. It has no DRC error in Magic's rules and the PDK's KLayout deck and matches its schematic (`signoff run signoff/uq_chain.toml`).
+The drawn chain (`make layout`, picture by `make picture`) is 558 by 559 um: the input buffer on top, then one section-and-buffer stage a row, all identical and in the same orientation, with each tap leaving its row where the stage ends and entering the next from the left. The section OTAs and buffers carry native thick-oxide cascodes inside their rows. The tap loads and the three detector dummies sit at the row ends, and VCM runs below each row between two VSSA shields. It has no DRC error in Magic's rules and the PDK's KLayout deck and matches its schematic (`signoff run signoff/uq_chain.toml`).
 
 ## Use
 
