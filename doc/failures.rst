@@ -38,7 +38,7 @@ Preset
 - **Preset follower starved at ss cold.** The W=32, L=1 low-Vt follower pair needed 0.91 V of Vsg at 120 uA, which left the PB tail 0.14 V of headroom, so VCTRL came down from VDDA at 50 uA and took 280 ns. The pair is W=64, L=0.5 and the tail fourteen PB units.
 - **Follower offset moved the preset.** The standard-Vt NMOS mirror of the follower sat 0.2 V above VPRE and gave 6 to 13 mV of systematic offset, about 20 degrees of chain lag at ff. Closing the servo around the follower removed the offset but let the 10 pF pull on the servo, and the preset then settled in 830 ns at ss. The follower stays outside the loop with a low-Vt mirror, which leaves -0.4 to 4 mV.
 
-- **Every retry repeated the same preset.** A part whose preset lay outside the capture range timed out after 256 cycles and was preset to the same point again, for ever. The sequencer now counts its timeouts and trims Rd on each retry: nominal, then Rd/1.75 (lower lag), then 2.05 Rd (higher lag), and round again. A first trim of 1.5 times each way moved the lag at ff, 12 MHz only 39 and 41 degrees, because the lag is least sensitive to gm where the sections lag least.
+- **Every retry repeated the same preset.** A part whose preset lay outside the capture range timed out after 256 cycles and was preset to the same point again, for ever. The sequencer now counts its timeouts and trims Rd on each retry: nominal, then Rd/1.75 (lower lag), then 2.15 Rd (higher lag), and round again. A first trim of 1.5 times each way moved the lag at ff, 12 MHz only 39 and 41 degrees, because the lag is least sensitive to gm where the sections lag least.
 - **Preset not settled after a trim step.** The step to the lower-lag point took up to 640 ns to settle at ss, against 12 cycles of PRESET (400 ns at 30 MHz). A 1 or 2 pF capacitor on VIN against the switches' charge did not shorten it, since the slow part is the servo's own tail. A retry holds PRESET for 32 cycles.
 - **Retry record at ff, 10 MHz never reached READY.** The retry acquired from 197 degrees, but the lock range ends near 10 MHz at the fast corner and the error crept to -4 degrees with VCTRL near 0.37 V. The record at ff runs at 11 MHz.
 

@@ -40,7 +40,7 @@ CT2 tap2 0 100f
 CT3 tap3 0 100f
 CT4 tap4 0 100f
 
-XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err 0 0 vctrl vdda 0 vddd 0 uq_core
+XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err 0 0 rail_hi rail_lo vctrl vdda 0 vddd 0 uq_core
 
 .options klu
 .tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}

@@ -1,4 +1,4 @@
-uluquad IF lost for 2 us after lock and restored
+uluquad IF lost for a while after lock and restored
 
 .include $ROOT/spice/uq_gates.sp
 .include $ROOT/spice/uq_section.sp
@@ -11,7 +11,8 @@ uluquad IF lost for 2 us after lock and restored
 .param f_if = {freq}
 .param t_wake = 0.5u
 .param t_gap = {t_wake + 5.5u}
-.param t_stop = {t_gap + 2u + 5u + 12/f_if}
+.param gap_length = 2u
+.param t_stop = {t_gap + gap_length + 5u + 12/f_if}
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 0.2u {vdd})
@@ -22,10 +23,10 @@ VPD pd_src 0 pwl(0 0 {t_wake} 0 {t_wake + 100p} {vddd})
 RPD pd_src pd_n 100
 
 * IF SOURCE, 100 MVPP FROM 1 KOHM
-* Bench switches put the source at its DC level for 2 us after the loop has locked.
+* Bench switches put the source at its DC level for gap_length after the loop has locked.
 VIF if_sine 0 sin(0.9 0.05 {f_if})
 VDC if_dc 0 0.9
-VGAP gap 0 pwl(0 0 {t_gap} 0 {t_gap + 1n} 1 {t_gap + 2u} 1 {t_gap + 2u + 1n} 0)
+VGAP gap 0 pwl(0 0 {t_gap} 0 {t_gap + 1n} 1 {t_gap + gap_length} 1 {t_gap + gap_length + 1n} 0)
 SON if_sine if_src gap 0 sinepath
 SOFF if_dc if_src gap 0 dcpath
 .model sinepath sw(vt=0.5 vh=0.1 ron=1e12 roff=1)

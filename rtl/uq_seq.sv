@@ -5,6 +5,8 @@ module uq_seq (
     input  logic ref_clk,   // REF through its clock buffer
     input  logic rst_n,     // PD_N high and no loss of signal
     input  logic lock_err,  // window flop of uq_pfd
+    input  logic rail_high, // VCTRL pumped to its top rail
+    input  logic rail_low,  // VCTRL pumped to its floor
     output logic preset,
     output logic pfd_arm,
     output logic ready,
@@ -25,14 +27,24 @@ module uq_seq (
   localparam int LockCycles    = 8;
   localparam int UnlockCycles  = 4;
   localparam int AcquireCycles = 256;
-  localparam int Attempts      = 3;
+  localparam int RailCycles    = 8;    // VCTRL held at a rail before a retry
+
+  // PRESET TRIM
+  typedef enum logic [1:0] {
+    TRIM_NOMINAL = 2'd0,
+    TRIM_LOW     = 2'd1,  // Rd/1.75, lower chain lag
+    TRIM_HIGH    = 2'd2   // 2.15 Rd, higher chain lag
+  } trim_t;
 
   state_t state;
   logic [7:0] count;
   logic [2:0] streak;
   logic [1:0] reset_sync;
-  logic [1:0] attempt;      // 0 nominal, 1 lower lag, 2 higher lag
-  logic retry;              // PRESET entered from a timeout
+  logic [1:0] high_sync;
+  logic [1:0] low_sync;
+  logic [2:0] rail_count;
+  trim_t trim;
+  logic retry;              // PRESET entered from a failed acquisition
 
   // RESET SYNCHRONIZER
   // Reset is asserted at once and released on the second falling REF edge,
@@ -42,16 +54,28 @@ module uq_seq (
     else reset_sync <= {reset_sync[0], 1'b1};
   end
 
+  // RAIL SYNCHRONIZERS
+  always_ff @(negedge ref_clk or negedge reset_sync[1]) begin
+    if (!reset_sync[1]) begin
+      high_sync <= 2'b00;
+      low_sync  <= 2'b00;
+    end else begin
+      high_sync <= {high_sync[0], rail_high};
+      low_sync  <= {low_sync[0], rail_low};
+    end
+  end
+
   // STATE MACHINE
   // LOCK_ERR is sampled on the falling REF edge, half a period away from
   // the window flop, which changes just after the rising edge.
   always_ff @(negedge ref_clk or negedge reset_sync[1]) begin
     if (!reset_sync[1]) begin
-      state   <= OFF;
-      count   <= '0;
-      streak  <= '0;
-      attempt <= '0;
-      retry   <= 1'b0;
+      state      <= OFF;
+      count      <= '0;
+      streak     <= '0;
+      rail_count <= '0;
+      trim       <= TRIM_NOMINAL;
+      retry      <= 1'b0;
     end else begin
       case (state)
         OFF: begin
@@ -75,16 +99,32 @@ module uq_seq (
           if (lock_err) streak <= '0;
           else streak <= streak + 1'b1;
 
+          if (high_sync[1] == low_sync[1]) rail_count <= '0;
+          else if (rail_count != RailCycles - 1) rail_count <= rail_count + 1'b1;
+
+          // A pumped rail tells which side of the capture range the release
+          // was on: the top rail means too little lag, so the next preset
+          // is higher in lag, and the floor means too much.
           if (!lock_err && streak == LockCycles - 1) begin
-            state  <= LOCKED;
-            streak <= '0;
+            state      <= LOCKED;
+            streak     <= '0;
+            rail_count <= '0;
+          end else if (rail_count == RailCycles - 1) begin
+            state      <= PRESET;
+            count      <= '0;
+            rail_count <= '0;
+            retry      <= 1'b1;
+            if (high_sync[1]) begin
+              if (trim == TRIM_LOW) trim <= TRIM_NOMINAL;
+              else trim <= TRIM_HIGH;
+            end else begin
+              if (trim == TRIM_HIGH) trim <= TRIM_NOMINAL;
+              else trim <= TRIM_LOW;
+            end
           end else if (count == AcquireCycles - 1) begin
-            // The first retry presets lower in lag, because the nominal point
-            // comes closest to the capture edge at the slow corner and 30 MHz.
-            state   <= PRESET;
-            count   <= '0;
-            attempt <= (attempt == Attempts - 1) ? 2'd0 : attempt + 1'b1;
-            retry   <= 1'b1;
+            state <= PRESET;
+            count <= '0;
+            retry <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
@@ -111,8 +151,8 @@ module uq_seq (
     preset   = (state == OFF) || (state == PRESET);
     pfd_arm  = (state == ACQUIRE) || (state == LOCKED);
     ready    = (state == LOCKED);
-    lag_down = (attempt == 2'd1);
-    lag_up   = (attempt == 2'd2);
+    lag_down = (trim == TRIM_LOW);
+    lag_up   = (trim == TRIM_HIGH);
   end
 
 endmodule

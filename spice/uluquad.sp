@@ -1,5 +1,5 @@
 .subckt uluquad IF_IN TAP1 TAP2 TAP3 TAP4 PD_N READY VDDA VSSA VDDD VSSD
-XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN VCTRL VDDA VSSA VDDD VSSD uq_core
+XCORE IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN RAIL_HI RAIL_LO VCTRL VDDA VSSA VDDD VSSD uq_core
 
 * SEQUENCER RESET
 XLOSB LOS LOS_B VDDD VSSD uq_inv
@@ -10,11 +10,13 @@ XRST RST_B RST_N VDDD VSSD uq_inv
 XCLKI REF_CLK CLK_IN VDDD VSSD uq_buf2
 XRSTI RST_N RST_IN VDDD VSSD uq_buf2
 XERRI LOCK_ERR ERR_IN VDDD VSSD uq_buf2
-ADC [CLK_IN RST_IN ERR_IN] [D_CLK D_RST D_ERR] uq_adc
+XHII RAIL_HI HI_IN VDDD VSSD uq_buf2
+XLOI RAIL_LO LO_IN VDDD VSSD uq_buf2
+ADC [CLK_IN RST_IN ERR_IN HI_IN LO_IN] [D_CLK D_RST D_ERR D_HI D_LO] uq_adc
 
 * SEQUENCER
 * The testbench gives the model uq_seq_cosim, which names the compiled uq_seq.
-ASEQ [D_CLK D_RST D_ERR] [D_PRESET D_ARM D_READY D_UP D_DOWN] uq_seq_cosim
+ASEQ [D_CLK D_RST D_ERR D_HI D_LO] [D_PRESET D_ARM D_READY D_UP D_DOWN] uq_seq_cosim
 
 * BRIDGE OUTPUTS
 ADAC [D_PRESET D_ARM D_READY D_UP D_DOWN] [PRESET_OUT ARM_OUT READY_OUT UP_OUT DOWN_OUT] uq_dac

@@ -1,6 +1,6 @@
 * VCTRL is a pin so that a testbench can hold or preset it.
 
-.subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN VCTRL VDDA VSSA VDDD VSSD
+.subckt uq_core IF_IN TAP1 TAP2 TAP3 TAP4 PD_N PRESET PFD_ARM REF_CLK LOS LOCK_ERR LAG_UP LAG_DOWN RAIL_HI RAIL_LO VCTRL VDDA VSSA VDDD VSSD
 
 * POWER-DOWN LEVELS
 * PD_N arrives on VDDD; the analog blocks take PD on VDDA, uq_los on VDDD.
@@ -50,6 +50,13 @@ XPFD REF_RAW BACK_RAW PFD_ARM UP UPB DN DNB LOCK_ERR VDDD VSSD uq_pfd
 XCP UP UPB DN DNB PRESET VPRE VCTRL NB PB PD VDDA VSSA uq_cp
 XCL1 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ half of the 10 pF loop cap
 XCL2 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ other half
+
+* VCTRL RAILS
+* A failed acquisition pumps VCTRL to one rail, and the sequencer retries
+* from the side that the rail names.
+XRAIL VCTRL PB PD RAIL_HI_A RAIL_LO_A VDDA VSSA uq_rail
+XRHI RAIL_HI_A RAIL_HI VDDD VSSD uq_buf2
+XRLO RAIL_LO_A RAIL_LO VDDD VSSD uq_buf2
 
 * WIRE LOADS
 CW_INB INB VSSA 10f

@@ -5,7 +5,7 @@
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
 XRD VR RD1 VSSA sky130_fd_pr__res_high_po_0p35 L=2.80 mult=1 $ Rd base, alone for the lower-lag preset
-XRU RD1 RD2 VSSA sky130_fd_pr__res_high_po_0p35 L=6.24 mult=1 $ in series for the higher-lag preset, Rd 2.05 times nominal
+XRU RD1 RD2 VSSA sky130_fd_pr__res_high_po_0p35 L=6.24 mult=1 $ in series for the higher-lag preset, Rd 2.15 times nominal
 XRL RD2 VIN VSSA sky130_fd_pr__res_high_po_0p35 L=2.00 mult=1 $ with XRD the nominal Rd, about 73 mV, sets gm = Is / (4 Iref Rd), as low as the ff 12 MHz preset allows; shorted for the lower-lag preset, Rd 1/1.75
 * The switch gates are driven from VDDD without a level shifter. The channels
 * sit just above VCM, so VSSA on a gate turns it on and VDDD turns it off with

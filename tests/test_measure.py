@@ -218,3 +218,18 @@ def test_garbled_file():
 def test_missing_column():
     with pytest.raises(WaveformError, match="no column"):
         read_wrdata(CASES / "lock_edges.txt", ["v(tap9)"])
+
+
+def test_edges_count_a_pulse_train():
+    t = np.linspace(0, 9.5e-6, 9501)
+    pulses = np.where((t % 2e-6) < 1e-6, 0.0, 1.8)  # rising at 1, 3, 5, 7 and 9 us
+    rises = measure.rising_edges(t, pulses, 0.9)
+    falls = measure.falling_edges(t, pulses, 0.9)
+    assert rises == pytest.approx([1e-6, 3e-6, 5e-6, 7e-6, 9e-6], abs=2e-9)
+    assert falls == pytest.approx([2e-6, 4e-6, 6e-6, 8e-6], abs=2e-9)
+    assert len(measure.rising_edges(t, pulses, 0.9, after=6e-6)) == 2
+
+
+def test_edges_of_a_flat_line_are_none():
+    t = np.linspace(0, 1e-6, 101)
+    assert len(measure.rising_edges(t, np.full(101, 1.8), 0.9)) == 0

@@ -193,7 +193,29 @@ def ramp():
     figures, taps = last_cycles(table, freq, ready)
 
     emit("ready_after_ramp_us", ready - supplied, 1e6)
+    emit("ready_rises", len(measure.rising_edges(t, table["v(ready)"], vddd / 2)))
     emit("release_lag_deg", lag)
+    emit_taps(figures, taps)
+
+
+def dip():
+    folder, freq, vdd, vddd = corner()
+    table = read_wrdata(folder / "dip.txt", ["time", "v(vdda)", "v(ready)", REFERENCE, *TAPS])
+    t = table["time"]
+
+    middle = (vdd + float(np.min(table["v(vdda)"][t > 1e-6]))) / 2
+    start = measure.crossing(t, table["v(vdda)"], middle, rising=False, after=1e-6)
+    end = measure.crossing(t, table["v(vdda)"], middle, rising=True, after=start)
+    if measure.crossing(t, table["v(ready)"], vddd / 2, rising=True) > start:
+        raise SystemExit("benchpost: no lock before the dip")
+    fall = measure.crossing(t, table["v(ready)"], vddd / 2, rising=False, after=start)
+    rise = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=fall)
+    figures, taps = last_cycles(table, freq, rise)
+
+    emit("ready_fall_ns", fall - start, 1e9)
+    emit("ready_back_us", rise - end, 1e6)
+    emit("ready_rises", len(measure.rising_edges(t, table["v(ready)"], vddd / 2, after=start)))
+    emit("ready_falls", len(measure.falling_edges(t, table["v(ready)"], vddd / 2, after=start)))
     emit_taps(figures, taps)
 
 
@@ -221,7 +243,7 @@ def attempts_before(table, vddd, wake, ready):
     """PRESET releases from wake to READY, and the sequencer's preset select at READY.
 
     The select is 0 for the nominal preset, 1 for the lower-lag and 2 for the
-    higher-lag one, as the sequencer counts its attempts.
+    higher-lag one.
     """
     t = table["time"]
     releases = measure.falling_edges(t, table["v(xdut.preset)"], vddd / 2, after=wake)
@@ -258,6 +280,33 @@ def retry():
     emit_taps(figures, taps)
 
 
+def wakeup():
+    """Wake time and chain lag at release of one mismatch sample.
+
+    A sample that never raises READY reads as the run's stop time, so that it
+    counts against the wake-up row rather than dropping out of the spread.
+    """
+    folder, freq, vdd, vddd = corner()
+    columns = ["time", "v(vddd)", "v(pd_n)", "v(ready)", "v(xdut.preset)", "v(xdut.vctrl)", "v(xdut.xcore.vpre)", REFERENCE, *TAPS]
+    table = read_wrdata(folder / "lock.txt", columns)
+    t = table["time"]
+
+    wake = measure.crossing(t, table["v(pd_n)"], vddd / 2, rising=True)
+    try:
+        ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake)
+    except measure.MeasurementError:
+        ready = t[-1]
+    releases = measure.falling_edges(t, table["v(xdut.preset)"], vddd / 2, after=wake)
+
+    emit("wake_us", ready - wake, 1e6)
+    emit("releases", len(releases[releases <= ready]))
+    if len(releases):
+        lag, _ = release_lag(table, freq, vddd, wake)
+        emit("release_lag_deg", lag)
+    else:
+        print("benchpost: PRESET was never released", file=sys.stderr)
+
+
 def mc():
     folder, freq, vdd, vddd = corner()
     table = read_wrdata(folder / "mc.txt", ["time", "v(xcore.t0)", *TAPS, "v(lock_err)", "v(ref_clk)"])
@@ -278,7 +327,7 @@ def mc():
 
 
 def main(argv):
-    benches = {"lock": lock, "wake": wake, "mc": mc, "kick": kick, "ramp": ramp, "ifgap": ifgap, "retry": retry}
+    benches = {"lock": lock, "wake": wake, "mc": mc, "kick": kick, "ramp": ramp, "ifgap": ifgap, "retry": retry, "wakeup": wakeup, "dip": dip}
     if len(argv) != 2 or argv[1] not in benches:
         raise SystemExit("usage: python3 -m uluquad.benchpost " + "|".join(benches))
     benches[argv[1]]()

@@ -131,6 +131,11 @@ def mean_power(t, supplies, start, stop):
     return sum(volts * time_average(t, current, start, stop) for volts, current in supplies)
 
 
+def rising_edges(t, y, level, after=None):
+    """Times of every rising crossing of level, after a time if given."""
+    return falling_edges(t, -np.asarray(y), -level, after)
+
+
 def falling_edges(t, y, level, after=None):
     """Times of every falling crossing of level, after a time if given."""
     above = y > level

@@ -1,0 +1,51 @@
+uluquad VDDA dip to 1.2 V for 2 us after lock, PD_N high
+
+.include $ROOT/spice/uq_gates.sp
+.include $ROOT/spice/uq_section.sp
+.include $ROOT/spice/uq_chain.sp
+.include $ROOT/spice/uq_preset.sp
+.include $ROOT/spice/uq_core.sp
+.include $ROOT/spice/uluquad.sp
+.model uq_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/uq_seq.vvp"]
+
+.param f_if = {freq}
+.param t_wake = 0.5u
+.param t_dip = {t_wake + 5.5u}
+.param dip_length = 2u
+.param v_dip = 1.2
+.param t_stop = {t_dip + dip_length + 6u + 12/f_if}
+
+* SUPPLIES
+* VDDA falls to v_dip in 50 ns, stays there for dip_length and comes back in 50 ns.
+VDDA vdda 0 pwl(0 0 0.2u {vdd} {t_dip} {vdd} {t_dip + 50n} {v_dip} {t_dip + dip_length} {v_dip} {t_dip + dip_length + 50n} {vdd})
+VDDD vddd 0 pwl(0 0 0.2u {vddd})
+
+* PD_N WITH A 100 PS EDGE
+VPD pd_src 0 pwl(0 0 {t_wake} 0 {t_wake + 100p} {vddd})
+RPD pd_src pd_n 100
+
+* IF SOURCE, 100 MVPP FROM 1 KOHM
+VIF if_src 0 sin(0.9 0.05 {f_if})
+RIF if_src if_in 1k
+
+* MIXER LOADS
+CT1 tap1 0 100f
+CT2 tap2 0 100f
+CT3 tap3 0 100f
+CT4 tap4 0 100f
+
+XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
+
+.options klu
+.tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vdda) v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+run
+wrdata dip.txt v(vdda) v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+.endc
+.end
