@@ -3,7 +3,7 @@
 * LEVEL STRING
 * A copy of the VCM branch at half its current, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
-XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PB unit, Iref
+XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ PB unit, Iref, twice as long and wide for matching to XIS
 XRD VR RD1 VSSA sky130_fd_pr__res_high_po_0p35 L=2.80 mult=1 $ Rd base, alone for the lower-lag preset
 XRU RD1 RD2 VSSA sky130_fd_pr__res_high_po_0p35 L=6.24 mult=1 $ in series for the higher-lag preset, Rd 2.15 times nominal
 XRL RD2 VIN VSSA sky130_fd_pr__res_high_po_0p35 L=2.00 mult=1 $ with XRD the nominal Rd, about 73 mV, sets gm = Is / (4 Iref Rd), as low as the ff 12 MHz preset allows; shorted for the lower-lag preset, Rd 1/1.75
@@ -25,17 +25,23 @@ XREP1 VIN Y Y VSERVO NB VDDA VSSA uq_ota
 XREP2 VIN Y Y VSERVO NB VDDA VSSA uq_ota
 XREP3 VIN Y Y VSERVO NB VDDA VSSA uq_ota
 XREP4 VIN Y Y VSERVO NB VDDA VSSA uq_ota
-XIS Y PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Is = 4 Iref, four PB units
+XIS Y PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=32 L=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ Is = 4 Iref, four PB units, long as XMS
 
 * SERVO AMPLIFIER
-XA1 MA VR SA VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ large pair for offset
-XA2 Z Y SB VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half, Y inverting at Z
-XRA SA TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 2 MHz
-XRB SB TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ matched half
-XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror, large because the degeneration refers its mismatch to the input
-XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched half
+XA1 MA VR SA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ large pair for offset, 64 um2
+XA2 Z Y SB VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched half, Y inverting at Z
+XRA1 SA RA1 VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ 40 kohm degeneration, holds the loop crossover near 2 MHz
+XRA2 RA1 TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ series segment
+XRA3 SA RA2 VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ parallel branch, four times the area of one for matching
+XRA4 RA2 TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ series segment
+XRB1 SB RB1 VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ matched half
+XRB2 RB1 TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ series segment
+XRB3 SB RB2 VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ parallel branch
+XRB4 RB2 TA VSSA sky130_fd_pr__res_high_po_0p35 L=44 mult=1 $ series segment
+XA3 MA MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ mirror, 128 um2 because the degeneration refers its mismatch to the input, the largest share of the preset spread
+XA4 Z MA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched half
 XA5 TA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, Iref
-XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ two mirror units, balanced at Iref
+XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ two mirror units at the mirror's length, balanced at Iref
 XO2 VSERVO NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit sink
 XCC ZC VSERVO sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 $ Miller, 2.5 pF: the replicas give the loop a gain near 0.7
 XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the feedforward zero, above 1/gm of XO1
@@ -43,10 +49,10 @@ XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the f
 * PRESET BUFFER
 * Unity gain from VSERVO to VPRE, so that the 10 pF loop capacitor, which can
 * sit at either rail, never pulls on the servo. PMOS pair for inputs near 0.5 V.
-XB1 BD VSERVO BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ pair, 70 uA a side, wide so the tail keeps its headroom at ss cold
-XB2 VPRE VPRE BT VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ matched half
-XB3 BD BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ mirror, low-Vt so its diode sits near VPRE and the offset stays small
-XB4 VPRE BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matched half, sinks up to 140 uA
+XB1 BD VSERVO BT VDDA sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=16 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ pair, 70 uA a side, wide so the tail keeps its headroom at ss cold, L=1 for offset
+XB2 VPRE VPRE BT VDDA sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=16 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ matched half
+XB3 BD BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ mirror, low-Vt so its diode sits near VPRE, L=4 for offset
+XB4 VPRE BD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matched half, sinks up to 140 uA
 XB5 BT PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=56 L=2 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 $ fourteen PB units, 10 pF in 0.2 us from either rail
 XCB VPRE VSSA sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 $ 1 pF, keeps the unloaded follower stable
 
