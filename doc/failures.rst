@@ -40,6 +40,10 @@ Preset
 
 - **Every retry repeated the same preset.** A part whose preset lay outside the capture range timed out after 256 cycles and was preset to the same point again, for ever. The sequencer now counts its timeouts and trims Rd on each retry: nominal, then Rd/1.75 (lower lag), then 2.15 Rd (higher lag), and round again. A first trim of 1.5 times each way moved the lag at ff, 12 MHz only 39 and 41 degrees, because the lag is least sensitive to gm where the sections lag least.
 - **Preset not settled after a trim step.** The step to the lower-lag point took up to 640 ns to settle at ss, against 12 cycles of PRESET (400 ns at 30 MHz). A 1 or 2 pF capacitor on VIN against the switches' charge did not shorten it, since the slow part is the servo's own tail. A retry holds PRESET for 32 cycles.
+- **Retry went the wrong way at the low end.** The retry cycled nominal, lower lag, higher lag whatever had failed. At ff, 12 MHz a release below the capture edge ran VCTRL to the top rail, and the first retry then preset lower still, so only the third attempt, about 50 us after PD_N, presets on the right side. uq_rail now flags VCTRL at its top rail and at its floor, and the sequencer retries after 8 cycles at a rail, one trim step toward more lag from the top rail and toward less lag from the floor. The retry record at ff, 12 MHz released at 116 degrees and reached READY on the second attempt, from the higher-lag trim, 7.9 us after PD_N (commit 6bba5e7).
+- **Preset spread over mismatch, first attempt.** The preset lag had a sigma of 23.5 degrees over 30 samples at ss, 30 MHz. Four times the area in Rd (two parallel branches of two segments) gave 24.6, so Rd is not the cause (runs on commit 6bba5e7). A regression of the lag on the servo's error and the follower's offset over the samples gave 4.1 degrees per mV of servo error (4.3 mV sigma) and 3.1 degrees per mV of follower offset (2.8 mV sigma).
+- **Preset spread, second attempt.** A servo mirror in strong inversion (W=2, L=16) took the servo's Vsg above its headroom at ss, -40 C, and the servo rested at the rail with VCTRL at 0.17 V.
+- **Preset spread, third attempt.** The servo mirror at four times its area (W=16, L=8), the servo pair and its degeneration at four times, the Iref copies twice as long and wide, and the follower pair and mirror at four times (L=1 and L=4) brought the sigma at ss, 30 MHz to 15.3 degrees (476 to 538 over 30 samples) with the nominal point 2.4 degrees lower (commit 796f8f0). At ff, 12 MHz the sigma is 6.2 degrees around a nominal 190.9 degrees, so 14 of 30 samples fall under 190. What remains is mostly the replica load OTAs' own offset and tail mismatch against the chain, which more copies would cut only at a cost in current that the power row does not leave. Both preset rows over mismatch stay open, and a release outside the capture range is retried from the rail that VCTRL reaches.
 - **Retry record at ff, 10 MHz never reached READY.** The retry acquired from 197 degrees, but the lock range ends near 10 MHz at the fast corner and the error crept to -4 degrees with VCTRL near 0.37 V. The record at ff runs at 11 MHz.
 
 Bias and READY
