@@ -96,15 +96,18 @@ stab start: build check-args
 # CROSSINGS
 # Runs outside the sign-off: slow process hot and fast process cold with the
 # passives at the sign-off corner's extreme, and VDDA and VDDD 0.18 V apart.
-# Buffer stability once a case, then the preset and lock at both range ends.
 CROSSINGS := "ss --at temp=85" "ff --at temp=-40" "ss --at vddd=1.89" "ff --at vddd=1.71"
+# stab runs on VDDA alone, so the supply splits leave it as at the corner.
+STAB_CROSSINGS := "ss --at temp=85" "ff --at temp=-40"
 
 crossings: build
 	@mkdir -p build/crossings
-	@for case in $(CROSSINGS); do \
+	@for case in $(STAB_CROSSINGS); do \
 	  out=build/crossings/stab-$$(echo $$case | tr -c 'a-z0-9.' '_'); \
 	  echo "== stab --corner $$case"; \
 	  signoff sim $(CONFIG) stab --corner $$case --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
+	done
+	@for case in $(CROSSINGS); do \
 	  for bench in preset lock; do \
 	    for freq in 12e6 30e6; do \
 	      out=build/crossings/$$bench-$$(echo $$case $$freq | tr -c 'a-z0-9.' '_'); \
