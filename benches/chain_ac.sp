@@ -6,7 +6,7 @@ uq drawn chain: stage phase and gain at the 20 MHz lock point
 * SUPPLY AND BIAS
 VDDA vdda 0 {vdd}
 VPD pd 0 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 VCTL vctrl 0 0.6
 
 * INPUT

@@ -14,7 +14,7 @@ VDDB vddb 0 dc {vdd}
 * POWER-DOWN, 100 PS EDGE
 VPD pd_src 0 pwl(0 0 {t_down} 0 {t_down + 100p} {vdd})
 RPD pd_src pd 100
-XBIAS vddb 0 pd nb pb vcm vcmok uq_bias
+XBIAS vddb 0 pd 0 nb pb vcm vcmok uq_bias
 CWNB nb 0 40f
 CWVCM vcm 0 40f
 

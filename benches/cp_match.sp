@@ -6,7 +6,7 @@ uq_cp up/down match and preset settle
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpdb pdb 0 0
-xbias vdda 0 pdb nb pb vcm vcmok uq_bias
+xbias vdda 0 pdb 0 nb pb vcm vcmok uq_bias
 xpreset vdda 0 pdb nb pb vpre 0 vddd uq_preset
 
 * LOGIC DRIVE

@@ -3,7 +3,7 @@ uq_ota transconductance against vctrl
 * SUPPLIES AND BIAS
 VDDA vdda 0 {vdd}
 VPD pd 0 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 CWNB nb 0 40f
 CWVCM vcm 0 40f
 VCTL vctrl 0 0

@@ -6,7 +6,7 @@ Detector and PFD supply current on VDDD in power-down
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vpd pd 0 {vdd}
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 Cnb nb 0 1p
 Cpb pb vdda 1p
 

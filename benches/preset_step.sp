@@ -6,7 +6,7 @@ uluquad preset settle after a change of the preset select
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pd 0 0
-xbias vdda 0 pd nb pb vcm vcmok uq_bias
+xbias vdda 0 pd 0 nb pb vcm vcmok uq_bias
 
 * SELECT FROM VDDD INVERTERS
 * Nominal to 2 us, higher lag to 4 us, lower lag to 6 us, then nominal again.

@@ -8,7 +8,7 @@ uq section and tap buffer: stage phase at lock and supply injection at 1 MHz
 * SUPPLIES AND BIAS
 VDDA vdda 0 dc {vdd} ac 0
 VPD pd 0 dc 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 CWNB nb 0 40f
 CWVCM vcm 0 40f
 VCTL vctrl 0 dc 0.6

@@ -9,7 +9,7 @@ Zero-crossing detector delay against tap amplitude, 30 MHz
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vpd pd 0 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 Cnb nb 0 1p
 Cpb pb vdda 1p
 

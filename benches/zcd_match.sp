@@ -7,7 +7,7 @@ Zero-crossing detector pair, offset from mismatch
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vpd pd 0 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 Cnb nb 0 1p
 Cpb pb vdda 1p
 

@@ -8,7 +8,7 @@ XPDA PD_N PD VDDA VSSA uq_inv
 XPDD PD_N PD_D VDDD VSSD uq_inv
 
 * REFERENCE
-XBIAS VDDA VSSA PD NB PB VCM VCMOK uq_bias
+XBIAS VDDA VSSA PD VSSA NB PB VCM VCMOK uq_bias
 XLAGD LAG_DOWN LAG_DOWN_B VDDD VSSD uq_inv
 XPRESET VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B uq_preset
 
