@@ -5,6 +5,7 @@ uq_bias VCM-ok hold: time from PD to VCMOK, VCM error at VCMOK, timer bound and 
 .param t_pd = 0.5u
 .param t_clr = 16u
 .param t_clr_end = {t_clr + 0.3u}
+.param t_sleep = 17.5u
 .csparam vth = {vdd/2}
 .csparam t_clr = {t_clr}
 .csparam t_clr_end = {t_clr_end}
@@ -14,8 +15,9 @@ VDDA vdda 0 pwl(0 0 0.1u {vdd})
 VDDD vddd 0 pwl(0 0 0.1u {vddd})
 
 * POWER-DOWN
-* PD_N on VDDD through 100 ohm into the core's own level inverter.
-VPD pd_src 0 pwl(0 0 {t_pd} 0 {t_pd + 100p} {vddd})
+* PD_N on VDDD through 100 ohm into the core's own level inverter, low again
+* at the end for the power-down current.
+VPD pd_src 0 pwl(0 0 {t_pd} 0 {t_pd + 100p} {vddd} {t_sleep} {vddd} {t_sleep + 100p} 0)
 RPD pd_src pd_n 100
 XPDA pd_n pd vdda 0 uq_inv
 
@@ -71,9 +73,9 @@ RIF if_src if_in 1k
 .control
 set num_threads=1
 save v(pd) v(clr) v(vcm) v(vcmok) v(xbias.set) v(xbias.tout) v(xbias.vcml) i(vdda)
-tran 1n 18u
+tran 1n 20u
 
-let stop_us = 18
+let stop_us = 20
 let t_fall = -1
 let t_ok = -1
 let t_set = -1
@@ -87,7 +89,7 @@ meas tran t_set when v(xbias.set)=$&vth rise=1
 meas tran t_timer when v(xbias.tout)=$&vth rise=1
 meas tran vcm_final avg v(vcm) from=15.5u to=16u
 meas tran idd avg i(vdda) from=15u to=16u
-meas tran ipd avg i(vdda) from=0.3u to=0.5u
+meas tran ipd avg i(vdda) from=19u to=20u
 meas tran t_clr_drop when v(vcmok)=$&vth fall=1 td=$&t_clr
 meas tran t_clr_fall when v(clr)=$&vth fall=1 td=$&t_clr
 meas tran t_clr_ok when v(vcmok)=$&vth rise=1 td=$&t_clr_end
