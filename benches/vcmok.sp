@@ -3,9 +3,9 @@ uq_bias VCM-ok hold: time from PD to VCMOK, VCM error at VCMOK, timer bound and 
 .include $ROOT/spice/uq_gates.sp
 
 .param t_pd = 0.5u
-.param t_clr = 16u
+.param t_clr = 30u
 .param t_clr_end = {t_clr + 0.3u}
-.param t_sleep = 17.5u
+.param t_sleep = 31.5u
 .csparam vth = {vdd/2}
 .csparam t_clr = {t_clr}
 .csparam t_clr_end = {t_clr_end}
@@ -73,9 +73,9 @@ RIF if_src if_in 1k
 .control
 set num_threads=1
 save v(pd) v(clr) v(vcm) v(vcmok) v(xbias.set) v(xbias.tout) v(xbias.vcml) i(vdda)
-tran 1n 20u
+tran 1n 35u
 
-let stop_us = 20
+let stop_us = 35
 let t_fall = -1
 let t_ok = -1
 let t_set = -1
@@ -87,9 +87,9 @@ meas tran t_fall when v(pd)=$&vth fall=1
 meas tran t_ok when v(vcmok)=$&vth rise=1
 meas tran t_set when v(xbias.set)=$&vth rise=1
 meas tran t_timer when v(xbias.tout)=$&vth rise=1
-meas tran vcm_final avg v(vcm) from=15.5u to=16u
-meas tran idd avg i(vdda) from=15u to=16u
-meas tran ipd avg i(vdda) from=19u to=20u
+meas tran vcm_final avg v(vcm) from=29.5u to=30u
+meas tran idd avg i(vdda) from=29u to=30u
+meas tran ipd avg i(vdda) from=34u to=35u
 meas tran t_clr_drop when v(vcmok)=$&vth fall=1 td=$&t_clr
 meas tran t_clr_fall when v(clr)=$&vth fall=1 td=$&t_clr
 meas tran t_clr_ok when v(vcmok)=$&vth rise=1 td=$&t_clr_end
