@@ -1,5 +1,7 @@
 Detector and PFD supply current on VDDD in power-down
 
+.include $ROOT/spice/uq_preset.sp
+
 .csparam vth={vddd/2}
 
 * SUPPLIES AND BIAS
@@ -23,12 +25,22 @@ X1 in1 ref pd vdda vddd 0 0 uq_zcd
 X2 in2 back pd vdda vddd 0 0 uq_zcd
 Varm arms 0 0
 Rarm arms arm 200
-XPFD ref back arm up upb dn dnb lock_err vddd 0 uq_pfd
+XPFD ref back arm vctrl nb up upb dn dnb lock_err vddd 0 0 uq_pfd
 Cup up 0 4f
 Cupb upb 0 4f
 Cdn dn 0 4f
 Cdnb dnb 0 4f
 Clock lock_err 0 3f
+
+* PUMP AND LOOP CAP
+* The pump holds VCTRL at VSSA in power-down, as in the core. The sequencer
+* holds PRESET high while PD_N is low.
+XPRESET vdda 0 pd nb pb vpre 0 vddd uq_preset
+Vpreset preset 0 {vddd}
+XCP up upb dn dnb preset vpre vctrl nb pb pd vdda 0 uq_cp
+XCL1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+XCL2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+Cwctl vctrl 0 40f
 
 .control
 set num_threads=1

@@ -46,7 +46,7 @@ XLOSB LOS_RAW LOS_RB VDDD VSSD uq_inv
 XLOSG LOS_RB VCMOK_D LOS VDDD VSSD uq_nand2
 
 * LOOP
-XPFD REF_RAW BACK_RAW PFD_ARM UP UPB DN DNB LOCK_ERR VDDD VSSD uq_pfd
+XPFD REF_RAW BACK_RAW PFD_ARM VCTRL NB UP UPB DN DNB LOCK_ERR VDDD VSSD VSSA uq_pfd
 XCP UP UPB DN DNB PRESET VPRE VCTRL NB PB PD VDDA VSSA uq_cp
 XCL1 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ half of the 10 pF loop cap
 XCL2 VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 $ other half
