@@ -77,16 +77,20 @@ let vdda_rise_v = never
 let vddd_fall_v = never
 let vddd_rise_v = never
 if t_fall_a > 0
-  meas tran vdda_fall_v find v(vdda) at=t_fall_a
+  meas tran level_fall_a find v(vdda) at=t_fall_a
+  let vdda_fall_v = level_fall_a
 end
 if t_rise_a > 0
-  meas tran vdda_rise_v find v(vdda) at=t_rise_a
+  meas tran level_rise_a find v(vdda) at=t_rise_a
+  let vdda_rise_v = level_rise_a
 end
 if t_fall_d > 0
-  meas tran vddd_fall_v find v(vddd) at=t_fall_d
+  meas tran level_fall_d find v(vddd) at=t_fall_d
+  let vddd_fall_v = level_fall_d
 end
 if t_rise_d > 0
-  meas tran vddd_rise_v find v(vddd) at=t_rise_d
+  meas tran level_rise_d find v(vddd) at=t_rise_d
+  let vddd_rise_v = level_rise_d
 end
 
 * CHATTER
@@ -141,7 +145,8 @@ let t_end = -1
 meas tran t_begin when v(vdda)=0.6 rise=1
 meas tran t_end when v(vdda)=$&edge_a rise=1
 if t_begin > 0 and t_end > t_begin
-  meas tran uv_ramp_pct min ratio from=$&t_begin to=$&t_end
+  meas tran ramp_level min ratio from=$&t_begin to=$&t_end
+  let uv_ramp_pct = ramp_level
 end
 
 * CURRENTS
