@@ -49,7 +49,7 @@ CW uv 0 10f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(uv) i(VDDA) i(VDDD)
-tran 2n 172u 0 5n
+tran 5n 172u 0 20n
 
 * A run that stopped early leaves nothing to measure.
 let supply_end = 0
@@ -195,7 +195,7 @@ alterparam td=0.1u
 alterparam tp=0.1u
 alterparam tr=0.2u
 reset
-tran 1n 4u 0 2n
+tran 1n 4u 0 5n
 let ratio = 100*v(uv)/(v(vdda)+1e-3)
 let t_begin = -1
 let t_end = -1
@@ -215,7 +215,7 @@ alterparam td=0.1u
 alterparam tp=0.1u
 alterparam tr=0.2u
 reset
-tran 1n 4u 0 2n
+tran 1n 4u 0 5n
 let ratio = 100*v(uv)/(v(vdda)+1e-3)
 let t_begin = -1
 let t_end = -1
@@ -235,7 +235,7 @@ alterparam td=1.1u
 alterparam tp=0.1u
 alterparam tr=0.2u
 reset
-tran 1n 4u 0 2n
+tran 1n 4u 0 5n
 let ratio = 100*v(uv)/(v(vdda)+1e-3)
 let t_begin = -1
 let t_end = -1
