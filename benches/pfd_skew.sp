@@ -27,7 +27,7 @@ XMIX4 T4 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vpd pd 0 0
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 Cnb nb 0 40f
 Cvcm vcm 0 40f
 VIN in_src 0 dc 1.1 ac 1

@@ -14,7 +14,7 @@ VCTL vctl 0 dc 0.6
 RCTL vctl vctrl 1k
 
 * BIAS AND FLAGS
-XBIAS vdda 0 pd nb pb vcm vcmok uq_bias
+XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 XRAIL vctrl pb pd rail_hi_a rail_lo_a vdda 0 uq_rail
 
 * SEQUENCER INPUT BUFFERS

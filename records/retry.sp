@@ -44,7 +44,10 @@ CT4 tap4 0 100f
 XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
 
 .options klu
-.tran {1/(f_if*100)} {t_stop} 0 {1/(f_if*100)}
+* A step over about 0.5 ns lets the window flop's latches pass through each
+* other on one time point, which reads as a false LOCK_ERR at 12 MHz.
+.param t_step = {min(1/(f_if*100), 0.4n)}
+.tran {t_step} {t_stop} 0 {t_step}
 
 .control
 set num_threads=1

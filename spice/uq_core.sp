@@ -7,8 +7,12 @@
 XPDA PD_N PD VDDA VSSA uq_inv
 XPDD PD_N PD_D VDDD VSSD uq_inv
 
+* SUPPLY MONITOR
+* UV clears the VCM-ok latch while either supply is low, and with it holds LOS.
+XSUP VDDA VDDD VSSA PD UV uq_supmon
+
 * REFERENCE
-XBIAS VDDA VSSA PD VSSA NB PB VCM VCMOK uq_bias
+XBIAS VDDA VSSA PD UV NB PB VCM VCMOK uq_bias
 XLAGD LAG_DOWN LAG_DOWN_B VDDD VSSD uq_inv
 XPRESET VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B uq_preset
 
