@@ -12,6 +12,8 @@ Supply monitor thresholds, ramps, dip and currents
 .param td=0.1u
 .param tp=0.1u
 .param tr=20u
+.param va={vdd}
+.param vd={vddd}
 
 * SUPPLIES
 * 0.1 to 20.1 us: slow ramp of both from 0 V
@@ -22,12 +24,13 @@ Supply monitor thresholds, ramps, dip and currents
 * The deck then runs the first 4 us three times more with a 0.2 us ramp: VDDA
 * and VDDD together, VDDD first and VDDA first. Each run starts from a
 * discharged circuit, because charge left on the gates by a short power-off
-* would change the case.
-VDDA vdda 0 pwl(0 0 {ta} 0 {ta+tr} {vdd}
-+ 28u {vdd} 58u {vlow} 88u {vhigh_a} 90u {vdd}
+* would change the case. The last two runs release PD at 3 us with one supply
+* 30 mV below its rising threshold, where UV must stay high.
+VDDA vdda 0 pwl(0 0 {ta} 0 {ta+tr} {va}
++ 28u {va} 58u {vlow} 88u {vhigh_a} 90u {vdd}
 + 156u {vdd} 156.1u {vlow} 158.1u {vlow} 158.2u {vdd})
-VDDD vddd 0 pwl(0 0 {td} 0 {td+tr} {vddd}
-+ 92u {vddd} 122u {vlow} 152u {vhigh_d} 154u {vddd})
+VDDD vddd 0 pwl(0 0 {td} 0 {td+tr} {vd}
++ 92u {vd} 122u {vlow} 152u {vhigh_d} 154u {vddd})
 
 * POWER-DOWN
 * PD_N follows VDDD as a pin tied high does, except in the VDDA-first ramp,
@@ -48,7 +51,7 @@ CW uv 0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(uv) i(VDDA) i(VDDD)
+save v(vdda) v(vddd) v(pd) v(uv) i(VDDA) i(VDDD)
 tran 5n 172u 0 20n
 
 * A run that stopped early leaves nothing to measure.
@@ -162,12 +165,14 @@ let supmon_vddd_ua = -i_on_d*1e6
 let supmon_pd_na = -i_pd*1e9
 
 * RELEASE
-* UV falls this long after PD_N rises at 169 us.
+* UV falls this long after PD falls at 169 us.
+let t_pd_fall = -1
 let t_release = -1
+meas tran t_pd_fall when v(pd)=half fall=1 from=169u
 meas tran t_release when v(uv)=half fall=1 from=169u
 let uv_release_ns = 9999
-if t_release > 0
-  let uv_release_ns = (t_release - 169.05u)*1e9
+if t_pd_fall > 0 and t_release > t_pd_fall
+  let uv_release_ns = (t_release - t_pd_fall)*1e9
 end
 
 * FAST RAMPS
@@ -187,6 +192,9 @@ set supmon_vddd_ua = "$&supmon_vddd_ua"
 set supmon_pd_na = "$&supmon_pd_na"
 set edge_a = "$&edge_a"
 set edge_d = "$&edge_d"
+set vdda_nom = "$&vdda_nom"
+set vddd_nom = "$&vddd_nom"
+set half = "$&half"
 set uv_fast_pct = 100
 
 * both together
@@ -249,12 +257,60 @@ if level < $uv_fast_pct
   set uv_fast_pct = "$&level"
 end
 
+* HOLD BELOW THRESHOLD
+* A faster start must not let either comparator pass a supply just below its
+* rising threshold, because the hysteresis would then hold UV low down to the
+* falling threshold.
+set uv_hold_pct = 100
+if $vdda_rise_v > $vdda_nom or $vddd_rise_v > $vddd_nom
+  set uv_hold_pct = -1
+end
+
+* VDDA low
+let level = $vdda_rise_v - 0.03
+alterparam va = $&level
+alterparam vd = $vddd_nom
+alterparam ta=0.1u
+alterparam td=0.1u
+alterparam tp=3u
+alterparam tr=0.2u
+reset
+tran 2n 8u 0 5n
+let ratio = 100*v(uv)/(v(vdda)+1e-3)
+let t_begin = -1
+meas tran t_begin when v(pd)=$half fall=1 from=2.9u
+let level = -1
+if t_begin > 0
+  meas tran level min ratio from=$&t_begin to=8u
+end
+if level < $uv_hold_pct
+  set uv_hold_pct = "$&level"
+end
+
+* VDDD low
+let level = $vddd_rise_v - 0.03
+alterparam va = $vdda_nom
+alterparam vd = $&level
+reset
+tran 2n 8u 0 5n
+let ratio = 100*v(uv)/(v(vdda)+1e-3)
+let t_begin = -1
+meas tran t_begin when v(pd)=$half fall=1 from=2.9u
+let level = -1
+if t_begin > 0
+  meas tran level min ratio from=$&t_begin to=8u
+end
+if level < $uv_hold_pct
+  set uv_hold_pct = "$&level"
+end
+
 echo "vdda_rise_v = $vdda_rise_v"
 echo "vdda_fall_v = $vdda_fall_v"
 echo "vddd_rise_v = $vddd_rise_v"
 echo "vddd_fall_v = $vddd_fall_v"
 echo "uv_fast_pct = $uv_fast_pct"
 echo "uv_ramp_pct = $uv_ramp_pct"
+echo "uv_hold_pct = $uv_hold_pct"
 echo "uv_extra_edges = $uv_extra_edges"
 echo "uv_dip_edges = $uv_dip_edges"
 echo "uv_release_ns = $uv_release_ns"
