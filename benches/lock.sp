@@ -9,6 +9,7 @@ uluquad lock from power-up
 .model uq_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/uq_seq.vvp"]
 
 .param f_if = {freq}
+.param if_vpp = 0.1
 .param t_wake = 0.5u
 .param t_stop = {t_wake + 4.5u + 12/f_if}
 
@@ -20,8 +21,8 @@ VDDD vddd 0 pwl(0 0 0.2u {vddd})
 VPD pd_src 0 pwl(0 0 {t_wake} 0 {t_wake + 100p} {vddd})
 RPD pd_src pd_n 100
 
-* IF SOURCE, 100 MVPP FROM 1 KOHM
-VIF if_src 0 sin(0.9 0.05 {f_if})
+* IF SOURCE, 100 MVPP FROM 1 KOHM UNLESS SET
+VIF if_src 0 sin(0.9 {if_vpp/2} {f_if})
 RIF if_src if_in 1k
 
 * MIXER LOADS
