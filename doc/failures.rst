@@ -52,6 +52,18 @@ Bias and READY
 - **VCM crawled after the bypass.** The fixed 1 us bypass ended with Iref at 94% at ff, because NB carried about 5 pF of tail gates on the reference's own diode and the core settled slowly. T0 then drifted 7.8 mV over the measured cycles at ff, 12 MHz, and the loop chased it. NB and PB are now output diodes fed from the core at four times Iref, the bypass ends when VCM comes within 10 mV of a replica target, and the sequencer is held in reset until then. The drift fell to 1.3 mV and tap 4 from 1.4 to 0.2 degrees.
 - **READY followed a fast VDDD ramp.** With READY gated by PD_N in a NAND the output inverter still rose to 50 to 80% of VDDD below 0.5 V of a 0.2 us ramp, through junction coupling that no subthreshold device could overcome. The output stage has a low-Vt NMOS and a 200 kohm pull-down.
 
+- **VCM-ok hold waited for ever.** The comparator's threshold sat only Iref times R81, about 10 mV, below the VCM target, with lvt W=4, L=1 devices of several mV offset, so over 30 mismatch samples 2 at tt and 6 at ss never set VCMOK and held the sequencer in reset. The threshold is now 43 to 85 mV below the target (R81 at L=6.4), the pair and mirror are W=16 (L=2 and L=4) with a trip spread of 1.5 mV sigma, and an RC timer sets VCMOK 1.6 to 2.3 us after PD if the comparator never trips. A delay of 0.65 to 0.92 us after the trip keeps the bypass on while VCM settles.
+- **VCM boost copy kicked the reference.** A copy of the VCM branch at twice its current, switched onto VCMG until the trip, kicked PBU and NB by 40 mV through its cascode drains, VCM overshot, and the error at VCMOK grew to -22 to -49 mV. It was dropped, so the hold still leaves VCM 5.6 to 8.3 mV short of its final value, which the vcm_at_vcmok row keeps open.
+- **Threshold too close at the cold slow corner.** R81 at L=5.4 gave 50 mV at tt but only 29.5 mV at ss, -40 C, because Iref times R falls there. L=6.4 gives 43 mV at ss.
+- **Slow charging tail in power-down.** The larger comparator mirror's 1 pF gate node charged slowly from VDDA after PD and raised the wake bench's power-down current at ss. A PMOS now holds it at VDDA in power-down.
+- **Supply monitor starved into "good".** With the comparator's mirror diode on the low-supply side, the diode took the headroom below about 1.2 V and the stage read the supply as good. The diode is on the other side, so a starved stage reads "low".
+- **Supply monitor drew 32 uA in power-down.** The divider switch was at the bottom, so the comparator inputs floated to the supply and the pair stayed on. The switch is at the top and the inputs fall to 0 V.
+- **UV at 25 to 45% of VDDA in a 0.2 us ramp.** The monitor's gate levels were set by coupling rather than by DC logic. MIM capacitors on the good nodes and 130 fF from VDDA to UV hold UV high. Low-Vt pull-ups also worked but leaked 3 uA at ff.
+- **UV glitch near VDDA 1.2 V on slow ramps.** The second-stage load turned on with the bias and beat a still weak pull-up. The load is cascoded from two stacked diodes, so it is off below two Vgs.
+- **Supply monitor threshold sigma of 19 mV.** The comparator had a low-Vt pair and mirror. Standard-Vt devices and a strong-inversion mirror give 14 mV.
+- **Supply monitor start-up boost let a low supply through.** A 0.1 us boost of the comparator tails after PD released UV in 151 to 263 ns, but the tail step coupled a +30 mV good-sign transient into the slower input, which passed VDDD 30 mV below its threshold, and the hysteresis held it. The boost was withdrawn, UV is released 0.5 to 1.0 us after PD inside the VCM-ok hold, and the monitor bench now checks the hold 30 mV below each threshold.
+- **UV lags after a short power-off.** The capacitor from VDDA to UV pushes UV to -0.36 V when VDDA falls, and after 0.5 us at 0 V the next 0.2 us ramp finds UV at 31% of VDDA at 0.6 V. This is not fixed.
+
 Detectors, PFD and loss of signal
 ---------------------------------
 
@@ -73,6 +85,13 @@ Detectors, PFD and loss of signal
 - **Spurious UP and DN pulses 16 ns after a reset.** The precharged node between the two series PMOS shared its charge onto node x while REF was high. The clock PMOS is next to x, and x and y have weak keepers.
 - **UP stuck at ss.** The new keeper on x overpowered the series precharge. The keeper is L=4 and the precharge PMOS W=1.68.
 - **LOS never went low.** The edge-pulse XNOR had its inputs paired wrongly.
+
+- **Fixed-time lock window too narrow at 12 MHz.** The RC delay of the window clock did not follow the period, so the window was 1.6 degrees at ff, 12 MHz. The window clock is now a ramp charged by a copy of a section tail current on VCTRL and NB, and the window is 3.2 to 4.7 degrees from 12 to 30 MHz at every corner.
+- **Tail copy switched at its drain dumped channel charge.** About 250 fF of triode channel in the VCTRL and floor devices shared onto the ramp. The copy now stays on a steady diode and the mirror output drives the ramp.
+- **NMOS pass switch stalled the ramp near 0.9 V.** Body effect nearly turned it off and the current halved. The switch is gone, and a reset NMOS takes the current while the ramp is idle.
+- **Low-Vt PMOS with three fingers.** pfet_01v8_lvt at nf=3 gave 8.0 uA where nf=2 gave 9.9 uA at the same width per finger. The window mirror uses one or an even number of fingers.
+- **Window clock rose 0.2 ns late.** The L=8 gate of the weak pull-down loaded its own driver. It is buffered through two inverters.
+- **False LOCK_ERR from the transient step.** At 12 MHz the benches' step of a hundredth of a period (0.83 ns) let the window flop's latches pass through each other on one time point, and LOCK_ERR read 1.8 V with REF and BACK in phase in a test of the PFD alone; at 0.5 ns and below it stayed under 0.1 mV. The whole-circuit benches now hold the step at 0.4 ns at most. The mc bench at 12 MHz still read one lone LOCK_ERR cycle in a clean lock (sample 8) until its truncation error was tightened (trtol=1), which gave none in eight samples, as a 0.2 ns step did.
 
 Supply rejection of the chain
 -----------------------------

@@ -43,8 +43,8 @@ XBACKL BACK_RAW BACK_LOAD VDDD VSSD uq_inv $ matches the uq_los input on REF
 XLOS REF_RAW PD_D LOS_RAW VDDD VSSD uq_los
 
 * SEQUENCER HOLD
-* LOS also stands while VCM is still on its way, so the 12 PRESET cycles start
-* with VCM within 10 mV of its target.
+* LOS also stands until the VCM-ok hold ends, which the supply monitor
+* restarts, so the 12 PRESET cycles start with VCM within 10 mV of its target.
 XVOK VCMOK VCMOK_D VDDD VSSD uq_buf2
 XLOSB LOS_RAW LOS_RB VDDD VSSD uq_inv
 XLOSG LOS_RB VCMOK_D LOS VDDD VSSD uq_nand2
