@@ -44,7 +44,7 @@ XA5 TA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XO1 VSERVO Z VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ two mirror units at the mirror's length, balanced at Iref
 XO2 VSERVO NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit sink
 XCC ZC VSERVO sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 $ Miller, 2.5 pF: the replicas give the loop a gain near 0.7
-XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=22 mult=1 $ 20 kohm against the feedforward zero, above 1/gm of XO1
+XRZ Z ZC VSSA sky130_fd_pr__res_high_po_0p35 L=33 mult=1 $ 30 kohm against the feedforward zero, which the larger XO1 gate needs to settle without overshoot after PD
 
 * PRESET BUFFER
 * Unity gain from VSERVO to VPRE, so that the 10 pF loop capacitor, which can
