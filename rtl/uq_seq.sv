@@ -7,7 +7,6 @@ module uq_seq (
     input  logic lock_err,  // window flop of uq_pfd
     input  logic rail_high, // VCTRL pumped to its top rail
     input  logic rail_low,  // VCTRL pumped to its floor
-    input  logic pd_n,      // PD_N alone, which clears the preset trim
     output logic preset,
     output logic pfd_arm,
     output logic ready,
@@ -41,8 +40,6 @@ module uq_seq (
   logic [7:0] count;
   logic [2:0] streak;
   logic [1:0] reset_sync;
-  logic [1:0] power_sync;
-  logic rail_retry;
   logic [1:0] high_sync;
   logic [1:0] low_sync;
   logic [2:0] rail_count;
@@ -55,13 +52,6 @@ module uq_seq (
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
-  end
-
-  // The trim outlives a loss of signal, which the swing of VCTRL from a rail
-  // back to the new preset can cause, and is cleared by power-down alone.
-  always_ff @(negedge ref_clk or negedge pd_n) begin
-    if (!pd_n) power_sync <= 2'b00;
-    else power_sync <= {power_sync[0], 1'b1};
   end
 
   // RAIL SYNCHRONIZERS
@@ -84,6 +74,7 @@ module uq_seq (
       count      <= '0;
       streak     <= '0;
       rail_count <= '0;
+      trim       <= TRIM_NOMINAL;
       retry      <= 1'b0;
     end else begin
       case (state)
@@ -92,10 +83,10 @@ module uq_seq (
           count <= '0;
         end
 
-        // A retry or a trimmed preset holds PRESET longer, because the preset
-        // servo takes up to 0.8 us to settle after the select changes.
+        // A retry holds PRESET longer, because the preset servo takes up to
+        // 0.65 us to settle after the select changes.
         PRESET: begin
-          if (count == ((retry || trim != TRIM_NOMINAL) ? RetryCycles : PresetCycles) - 1) begin
+          if (count == (retry ? RetryCycles : PresetCycles) - 1) begin
             state  <= ACQUIRE;
             count  <= '0;
             streak <= '0;
@@ -123,6 +114,13 @@ module uq_seq (
             count      <= '0;
             rail_count <= '0;
             retry      <= 1'b1;
+            if (high_sync[1]) begin
+              if (trim == TRIM_LOW) trim <= TRIM_NOMINAL;
+              else trim <= TRIM_HIGH;
+            end else begin
+              if (trim == TRIM_HIGH) trim <= TRIM_NOMINAL;
+              else trim <= TRIM_LOW;
+            end
           end else if (count == AcquireCycles - 1) begin
             state <= PRESET;
             count <= '0;
@@ -145,24 +143,6 @@ module uq_seq (
 
         default: state <= OFF;
       endcase
-    end
-  end
-
-  // PRESET TRIM
-  assign rail_retry = (state == ACQUIRE) && (rail_count == RailCycles - 1)
-                      && !(!lock_err && streak == LockCycles - 1);
-
-  always_ff @(negedge ref_clk or negedge power_sync[1]) begin
-    if (!power_sync[1]) begin
-      trim <= TRIM_NOMINAL;
-    end else if (reset_sync[1] && rail_retry) begin
-      if (high_sync[1]) begin
-        if (trim == TRIM_LOW) trim <= TRIM_NOMINAL;
-        else trim <= TRIM_HIGH;
-      end else begin
-        if (trim == TRIM_HIGH) trim <= TRIM_NOMINAL;
-        else trim <= TRIM_LOW;
-      end
     end
   end
 

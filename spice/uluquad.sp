@@ -12,12 +12,11 @@ XRSTI RST_N RST_IN VDDD VSSD uq_buf2
 XERRI LOCK_ERR ERR_IN VDDD VSSD uq_buf2
 XHII RAIL_HI HI_IN VDDD VSSD uq_buf2
 XLOI RAIL_LO LO_IN VDDD VSSD uq_buf2
-XPDI PD_N PD_IN VDDD VSSD uq_buf2
-ADC [CLK_IN RST_IN ERR_IN HI_IN LO_IN PD_IN] [D_CLK D_RST D_ERR D_HI D_LO D_PD] uq_adc
+ADC [CLK_IN RST_IN ERR_IN HI_IN LO_IN] [D_CLK D_RST D_ERR D_HI D_LO] uq_adc
 
 * SEQUENCER
 * The testbench gives the model uq_seq_cosim, which names the compiled uq_seq.
-ASEQ [D_CLK D_RST D_ERR D_HI D_LO D_PD] [D_PRESET D_ARM D_READY D_UP D_DOWN] uq_seq_cosim
+ASEQ [D_CLK D_RST D_ERR D_HI D_LO] [D_PRESET D_ARM D_READY D_UP D_DOWN] uq_seq_cosim
 
 * BRIDGE OUTPUTS
 ADAC [D_PRESET D_ARM D_READY D_UP D_DOWN] [PRESET_OUT ARM_OUT READY_OUT UP_OUT DOWN_OUT] uq_dac
