@@ -27,7 +27,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-.PHONY: all setup netlist rtl build layout lvs pex picture lock wake psr mc preset stab start crossings test signoff pending clean check-args
+.PHONY: all setup netlist rtl build layout lvs pex picture lock wake psr mc preset stab start crossings records wake-records retry-records supply-records ifgap-record test signoff pending clean check-args
 
 build: setup netlist rtl layout build/lvs/uq_chain.spice build/extracted/uq_chain_merged.spice
 
@@ -116,6 +116,29 @@ crossings: build
 	    done; \
 	  done; \
 	done
+
+# RECORDS
+# Whole-circuit runs too long for the sign-off. Each leaves its folder under
+# build/records, and its figures go into the design review with the commit.
+RECORDS := records/records.toml
+
+records: wake-records retry-records supply-records ifgap-record
+
+wake-records: build
+	signoff sim $(RECORDS) wakeup --corner tt,ss --at freq=20e6 --samples 10 --out build/records/wake-20
+	signoff sim $(RECORDS) wakeup --corner ss --at freq=30e6 --samples 10 --out build/records/wake-ss-30
+
+# Held at the VCTRL of 116 degrees (ff, 12 MHz) and of 575 degrees (ss, 30 MHz)
+# through the first release, as the capture record's lag search finds them.
+retry-records: build
+	signoff sim $(RECORDS) retry --corner ff --at freq=12e6 --at v_hold=0.72 --at t_hold=3u --out build/records/retry-ff-12
+	signoff sim $(RECORDS) retry --corner ss --at freq=30e6 --at v_hold=0.6647 --at t_hold=3u --out build/records/retry-ss-30
+
+supply-records: build
+	signoff sim $(RECORDS) ramp dip --corner tt --at freq=20e6 --out build/records/supply
+
+ifgap-record: build
+	signoff sim $(RECORDS) ifgap --corner ss --at freq=30e6 --at gap_length=120n --out build/records/ifgap-ss-30
 
 # TESTS
 test: setup

@@ -192,3 +192,63 @@ Found on the drawn circuit
 
 - The detectors' second stage rang inside the IF band. Its self-bias loop had two poles and 37 dB of gain, and crossed unity at 15 to 21 MHz with 7 to 29 degrees of margin, so an .ac run of one detector peaked by 10 to 20 dB at 15 (ss), 18 (tt) and 22 MHz (ff). The dummies carried it into the tap load, where it showed as stage_flatness at 0.161 dB at ss. A diode-connected inverter at 1/8 size on the stage output now gives 82 to 87 degrees, and the dummies keep only their first stage with a passive load for the rest, to hold the power at 3.80 mW (sign-off of bcd3c94). The capture record at ss, 30 MHz on bcd3c94 locks from 535 and 540 degrees and goes to a false lock near 699 degrees from 550 and 560. Before the change it stayed at 541 degrees from 530.
 
+
+Review of the drawn chain
+-------------------------
+
+The circuit with the native-cascode chain drawn and extracted was reviewed with runs that the sign-off does not make: block benches over mismatch, whole-circuit wake-ups over mismatch, a supply ramp and a retry. Findings 25 to 29, 32 and 33 changed the bias, the preset, the lock window and the sequencer. Finding 30 is the loop offset, which stays open with mismatch_phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The VCM-ok comparator's threshold sat about 10 mV below the VCM target, within a few of its own offsets. Over 30 samples of uq_bias alone, 2 at tt and 6 at ss never set VCMOK, and LOS then held the sequencer in reset for ever.
+     - serious
+     - A threshold 43 to 85 mV below the target with a W=16 pair and mirror (trip spread 1.5 mV sigma), a settling delay after the trip, and an RC timer that sets VCMOK if the comparator never trips.
+     - ``vcmok`` bench, rows ``vcmok_time`` and ``vcmok_time_mismatch`` (30 samples at tt and ss, a sample that never sets reads as the stop time), ``vcm_at_vcmok`` (open).
+   * - 26
+     - Nothing held the sequencer below the supply range. In a 100 us ramp READY rose at VDDD 1.20 V, fell and rose again.
+     - serious
+     - uq_supmon watches VDDA and VDDD against a bandgap-style reference with hysteresis, is off in power-down, and clears the VCM-ok latch, which holds LOS, while either supply is low.
+     - ``supmon`` bench and its threshold, hold, release, chatter, dip and current rows at every corner and over 30 samples; the ramp and dip records.
+   * - 27
+     - READY's behaviour on a short loss of the IF was not documented.
+     - minor
+     - The IF gap record takes the gap length as a parameter, and the README states READY's latency and recovery.
+     - ``make ifgap-record`` (120 ns at ss, 30 MHz).
+   * - 28
+     - A release below the capture edge at ff, 12 MHz was retried lower still, and only the third attempt, about 50 us after PD_N, presets on the right side.
+     - serious
+     - uq_rail flags VCTRL at its top rail and at its floor. After 8 cycles at a rail the sequencer retries one trim step toward more lag from the top rail and toward less lag from the floor, and keeps the trim through a loss of signal.
+     - ``rail`` bench (flags against the lock points at 12 and 30 MHz), ``rail_match`` (30 samples at tt and ss), ``make retry-records``.
+   * - 29
+     - A fixed-time lock window was 1.6 degrees at ff, 12 MHz, under the loop offset's 3 sigma, so about one part in ten never collected 8 clean cycles.
+     - serious
+     - The window clock is a ramp charged by a copy of a section tail current on VCTRL, so the window follows the period: 3.2 to 4.7 degrees from 12 to 30 MHz at every corner.
+     - ``pfd_skew`` rows ``window_12mhz``, ``window_30mhz``, ``window_slow`` and ``window_fast``; ``mismatch_lock_window``.
+   * - 30
+     - Most of the loop offset under mismatch has no known source, and the wrap pair carries three quarters of it.
+     - serious
+     - Not fixed here. The loop-offset budget from block runs comes with the model.
+     - ``mismatch_phase`` and ``detector_offset``, both open.
+   * - 31
+     - Little power margin: 3.80 mW of 4.0 at tt, 20 MHz, 4.01 mW at 200 mVpp.
+     - minor
+     - The monitor, the rail flags and the window current add about 0.03 mW. Nothing else was added.
+     - ``power`` at tt, 20 MHz.
+   * - 32
+     - The buffer phase margin was not run at the crossings, and the retry trim comment gave 2.05 Rd.
+     - minor
+     - ``make crossings`` runs stab at the two temperature crossings; the comment gives the kit's 2.15 Rd.
+     - ``make crossings``.
+   * - 33
+     - Over mismatch, parts never woke at tt and half the parts at ss missed the 4 us wake-up row.
+     - serious
+     - The bounded VCM-ok hold (finding 25), a preset servo and follower sized for matching, and the rail-triggered retry (finding 28).
+     - ``make wake-records``; rows ``preset_window_mismatch_slow`` and ``preset_window_mismatch_fast`` (both open).

@@ -84,7 +84,7 @@ module uq_seq (
         end
 
         // A retry holds PRESET longer, because the preset servo takes up to
-        // 0.65 us to settle after the select changes.
+        // 0.83 us to settle after the select changes.
         PRESET: begin
           if (count == (retry ? RetryCycles : PresetCycles) - 1) begin
             state  <= ACQUIRE;

@@ -62,7 +62,7 @@ Tests:
 
     make test
 
-`make wake`, `make psr`, `make mc`, `make preset`, `make stab` and `make start` run the other benches with the same arguments, on the extracted chain. `make layout lvs pex` draws the chain, matches it and extracts it. `make crossings` runs the preset and lock benches at the corner crossings and supply splits, and `signoff sim records/records.toml kick|ifgap|ramp|retry --corner tt --at freq=20e6` the recorded runs (VCTRL held at VDDA or at `--at v_kick=0.3` into PRESET, a lost IF, a 100 us supply ramp, a retry after a failed acquisition), and `signoff sim records/capture.toml capture --corner ss --at freq=30e6 --at lag_start=530` closes the loop from a chosen chain lag. `make signoff` runs the whole sign-off.
+`make wake`, `make psr`, `make mc`, `make preset`, `make stab` and `make start` run the other benches with the same arguments, on the extracted chain. `make layout lvs pex` draws the chain, matches it and extracts it. `make crossings` runs stab, preset and lock at the corner crossings and supply splits. `make records` runs the recorded runs that are too long for the sign-off: the wake-up over 10 mismatch samples at tt and ss, 20 MHz and at ss, 30 MHz, a retry after a release below the capture range (ff, 12 MHz) and above it (ss, 30 MHz), the 100 us supply ramp and a 2 us dip of VDDA to 1.2 V with PD_N high, and a 120 ns loss of the IF at ss, 30 MHz. `signoff sim records/records.toml kick --corner tt --at freq=20e6` holds VCTRL at VDDA (or `--at v_kick=0.3`) into PRESET, and `signoff sim records/capture.toml capture --corner ss --at freq=30e6 --at lag_start=530` closes the loop from a chosen chain lag. `make signoff` runs the whole sign-off.
 
 The project needs `signoff`, the sign-off command of this machine, as well as ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
