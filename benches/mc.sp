@@ -41,12 +41,10 @@ CT4 tap4 0 100f
 
 XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err 0 0 rail_hi rail_lo vctrl vdda 0 vddd 0 uq_core
 
-.options klu trtol=1
-* The tighter truncation error puts more time points on the detector and
-* window-flop edges. With the default, a clean lock at 12 MHz read one lone
-* LOCK_ERR cycle. A step over about 0.5 ns lets the window flop's latches pass through each
+.options klu
+* A step over about 0.5 ns lets the window flop's latches pass through each
 * other on one time point, which reads as a false LOCK_ERR at 12 MHz.
-.param t_step = {min(1/(f_if*100), 0.4n)}
+.param t_step = {min(1/(f_if*100), 0.5n)}
 .tran {t_step} {t_stop} 0 {t_step}
 
 .control
@@ -63,6 +61,14 @@ set f_hz = "$&f_if"
 alterparam r_hold = 1e12
 alterparam v_start = $vlock
 reset
+
+* LOCK_ERR COUNT AT 12 MHZ
+* A tighter truncation error puts more time points on the detector and
+* window-flop edges. With the default, a clean lock at 12 MHz read one lone
+* LOCK_ERR cycle. The 20 MHz samples count no LOCK_ERR row and keep the default.
+if f_if lt 15e6
+  option trtol=1
+end
 run
 wrdata mc.txt v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl) v(lock_err) v(ref_clk)
 .endc

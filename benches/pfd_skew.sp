@@ -110,13 +110,14 @@ destroy all
 
 * WINDOW SEARCH
 * Bisect the skews at which LOCK_ERR flips, REF leading in the first comparison
-* and BACK leading in the second. The search spans 10 degrees of the period.
+* and BACK leading in the second. The search spans 10 degrees of the period
+* in six steps, to 0.16 degree.
 let lo_a = 0
 let hi_a = period*10/360
 let lo_b = 0
 let hi_b = period*10/360
 let k = 0
-while k < 8
+while k < 7
   if k = 0
     let skew_a = hi_a
     let skew_b = hi_b

@@ -35,9 +35,9 @@ CT4 tap4 0 100f
 XDUT if_in tap1 tap2 tap3 tap4 pd_n ready vdda 0 vddd 0 uluquad
 
 .options klu
-* A step over about 0.5 ns lets the window flop's latches pass through each
+* A step over 0.5 ns lets the window flop's latches pass through each
 * other on one time point, which reads as a false LOCK_ERR at 12 MHz.
-.param t_step = {min(1/(f_if*100), 0.4n)}
+.param t_step = {min(1/(f_if*100), 0.5n)}
 .tran {t_step} {t_stop} 0 {t_step}
 
 .control
