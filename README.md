@@ -15,38 +15,31 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the sign-off run that .ci/run made on a clean clone of commit 2868edb on 2026-12-23 (`signoff run signoff/uluquad.toml`), which ended SIGNOFF OPEN: everything that failed is on the pending list. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench, with its unit transistors merged into fingers; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit b3f3eb3 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That .ci/run had not finished when this table was written: the rows below come from the bench runs it had completed, and its verdict, the drawn chain's sign-off and the CPU totals are not given here. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.66 / 0.34 / 0.36 | 1.62 / 0.61 / 0.17 | 0.37 / 0.25 / 0.47 | 5 deg |
-| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.59 / 0.27 / 0.26 | 1.08 / 0.33 / 0.21 | 0.17 / 0.29 / 0.39 | 3 deg (stretch 1.5) |
-| amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.03 / 0.14 | 0.70 / 0.48 / 0.29 | 0.16 / 0.23 / 0.30 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
-| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.96 | | | 3 deg, open |
-| PD_N to READY, 20 MHz | wake | 2.53 | 3.53 | 2.48 | 4 us |
-| tap 4 at READY after wake-up, 20 MHz | wake | 0.45 | 0.76 | 0.21 | 5 deg |
-| supply power, 20 MHz | lock | 3.80 | | | 4.0 mW |
-| power-down current, last 1 us of 3.5 us | wake | 0.080 | 0.062 | 0.404 | 2 uA |
-| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 34.9 / 34.1 | 35.1 / 32.5 | 33.6 / 31.2 | 30 dB |
+| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.65 / 0.32 / 0.32 | 1.65 / 0.62 / 0.16 | 0.37 / 0.19 / 0.46 | 5 deg |
+| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.56 / 0.23 / 0.22 | 1.09 / 0.34 / 0.20 | 0.19 / 0.23 / 0.36 | 3 deg (stretch 1.5) |
+| amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.04 / 0.14 | 0.70 / 0.48 / 0.29 | 0.16 / 0.22 / 0.29 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
+| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.83 | | | 3 deg, open |
+| PD_N to READY, 20 MHz | wake | 2.68 | 3.58 | 2.63 | 4 us |
+| supply power, 20 MHz | lock | 3.83 | | | 4.0 mW |
+| power-down current, last 1 us of 3.5 us | wake | 0.094 | 0.075 | 0.457 | 2 uA |
+| supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 34.4 / 33.9 | 34.7 / 32.6 | 33.2 / 31.1 | 30 dB |
 | buffer phase margin | stab | 60.6 | 61.5 | 60.8 | 60 deg |
-| load OTA phase margin | stab | 90.4 | 91.2 | 89.8 | 60 deg |
-| stage gain spread, 12 to 30 MHz | stage_ac | 0.123 | 0.127 | 0.049 | 0.15 dB |
-| chain lag at the preset point, 12 / 30 MHz | preset | 240 / 459 | 295 / 513 | 191 / 399 | 190 to 530 deg |
-| chain lag at the preset point over 10 mismatch samples, 12 / 30 MHz | preset | 230 to 254 / 447 to 474 | | | 190 to 530 deg |
-| chain lag at release in the lock run, 12 / 20 / 30 MHz | lock | 247 / 364 / 465 | 305 / 425 / 520 | 196 / 303 / 402 | none |
-| T0 drift over the measured cycles, 12 / 20 / 30 MHz | lock | 1.2 / 0.8 / 0.6 | 1.5 / 1.0 / 0.7 | 1.3 / 0.9 / 0.7 | 5 mV |
-| lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.71 / 2.38 / 2.42 | 4.38 / 3.58 / 3.16 | 3.62 / 2.43 / 2.02 | none |
-| detector offset from mismatch, 3 sigma | zcd_match, 30 samples | 1.07 | | | 0.5 deg, open |
+| stage gain spread, 12 to 30 MHz | stage_ac | 0.122 | 0.127 | 0.049 | 0.15 dB |
+| chain lag at the preset point, 12 / 30 MHz | preset | 239 / 458 | 292 / 510 | 191 / 398 | 190 to 530 deg |
+| lock time from PD_N, 12 / 20 / 30 MHz | lock | 4.04 / 2.73 / 2.62 | 4.46 / 3.53 / 3.16 | 3.70 / 2.63 / 2.19 | none |
+| PD to VCMOK, uq_bias alone | vcmok | 1.47 (30 samples 1.41 to 1.54) | 1.90 (30 samples to 2.02) | 1.18 | 2.1 us |
+| supply monitor, VDDA falling / rising | supmon | 1.609 / 1.665 | 1.596 / 1.650 | 1.624 / 1.675 | 1.55 (ff 1.60) to 1.71 V |
+| lock window, 12 / 30 MHz, smaller / larger side | pfd_skew | 4.14 / | / 3.67 | 4.45 / 3.98 | at least 3 / at most 5 deg |
+| LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | none | | | none in any |
 | detector settling after release | zcd | 253 | 304 | 252 | 500 ns |
-| LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | 1 of 10 samples | | | none in any, open |
-
-The drawn chain's own sign-off (`signoff run signoff/uq_chain.toml`) ended SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, chain_phase met at every corner and the planted probe pad caught. The model agreement, the loop correction from the model and the logic and flow rows are not measured, because the model, the logic bench and the flow are not built yet.
-
-CI on 8 cores took 20 minutes of wall time on 2868edb. The README's lock run took 3.3 CPU-minutes, the sign-off of uluquad 108 CPU-minutes (853 s wall) and that of the drawn chain 4.8 CPU-minutes (125 s wall), 117 CPU-minutes of simulation in all against the budget of 150. The sign-off of uluquad took 89 CPU-minutes on e56029d, before the native-cascode chain.
 
 ![Lock at ss, 30 MHz](doc/lock_ss_30MHz.png)
 
-The plot shows the ss, 30 MHz lock run of the same CI sign-off, drawn by `python3 -m uluquad.plots` from the run's lock.txt. VCTRL is preset to VPRE from the servo, the loop is released at 520 degrees of chain lag and READY rises once.
+The plot shows the ss, 30 MHz lock run of the clean-clone sign-off of 2868edb, drawn by `python3 -m uluquad.plots` from the run's lock.txt, before the changes of this table. VCTRL is preset to VPRE from the servo, the loop is released at 520 degrees of chain lag and READY rises once.
 
 ![Drawn chain](doc/uq_chain.png)
 
