@@ -43,6 +43,10 @@ XCL1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XCL2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 Cwctl vctrl 0 40f
 
+* Gear integration, because the trapezoidal rule stopped on a time step too
+* small at tt, 20 MHz with the bias of the VCM-ok hold.
+.options method=gear
+
 * PFD INPUTS
 * REF and BACK start high and fall together at t0, so that the release flop
 * arms the PFD on that edge. Each run then holds two comparisons: in the first
