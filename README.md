@@ -15,7 +15,7 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit b3f3eb3 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That .ci/run had not finished when this table was written: the rows below come from the bench runs it had completed, and its verdict, the drawn chain's sign-off and the CPU totals are not given here. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit b3f3eb3 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That run ended SIGNOFF FAIL for uluquad, because the PFD window bench stopped on a time step too small at tt, 20 MHz (the bench runs on Gear integration since 8cb5c55, which gave 0.510 / 0.553 ns there), and SIGNOFF PASS for the drawn chain. It took 47 minutes of wall time on 8 cores (AMD EPYC): the README's lock run 406 s, the sign-off of uluquad 2256 s and 279 CPU-minutes, that of the chain 105 s. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
