@@ -12,6 +12,9 @@ uluquad lock from power-up
 .param if_vpp = 0.1
 .param t_wake = 0.5u
 .param t_stop = {t_wake + 4.5u + 12/f_if}
+.csparam f_if = {f_if}
+.csparam t_stop = {t_stop}
+.csparam vth = {vddd/2}
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 0.2u {vdd})
@@ -46,7 +49,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+
+* END 12 CYCLES AFTER READY
+* READY is held low until PD_N rises, so its first rise is the lock. A run
+* without READY goes on to t_stop.
+stop when v(ready) > $&vth
 run
+let t_ready = time[length(time)-1]
+if t_ready < t_stop
+  let t_end = t_ready + 12/f_if
+  delete all
+  stop when time > $&t_end
+  resume
+end
 wrdata lock.txt v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
 .endc
 .end

@@ -13,6 +13,10 @@ uluquad power-down and wake-up from lock
 .param t_sleep = {t_first + 4.5u}
 .param t_wake = {t_sleep + 3.5u}
 .param t_stop = {t_wake + 4.5u + 12/f_if}
+.csparam f_if = {f_if}
+.csparam t_wake = {t_wake}
+.csparam t_stop = {t_stop}
+.csparam vth = {vddd/2}
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 0.2u {vdd})
@@ -47,7 +51,22 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
+
+* END 10 CYCLES AFTER THE SECOND READY
+* The taps are fitted over the 8 cycles after READY. A run without READY after
+* the wake-up goes on to t_stop.
+stop when time > $&t_wake
 run
+delete all
+stop when v(ready) > $&vth
+resume
+let t_ready = time[length(time)-1]
+if t_ready < t_stop
+  let t_end = t_ready + 10/f_if
+  delete all
+  stop when time > $&t_end
+  resume
+end
 wrdata wake.txt v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
 .endc
 .end

@@ -86,6 +86,14 @@ def ready_in_powerdown(table, vddd, settle=1e-9):
     return float(np.max(100 * table["v(ready)"][counted] / supply[counted]))
 
 
+def held_ready(table, vddd, start, stop):
+    """Fail where READY drops inside the cycles that the tap figures come from."""
+    t = table["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.any(table["v(ready)"][inside] < vddd / 2):
+        raise SystemExit(f"benchpost: READY fell between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+
+
 def emit_taps(figures, taps):
     for pin in (1, 2, 3, 4):
         emit(f"tap{pin}_lag_deg", figures.lags_deg[pin])
@@ -116,6 +124,7 @@ def lock(name="lock"):
     start = t[-1] - CYCLES / freq
     if start < ready:
         raise SystemExit(f"benchpost: READY at {ready * 1e6:.3f} us leaves under {CYCLES} cycles")
+    held_ready(table, vddd, start, t[-1])
     reference, taps = tap_fits(table, freq, start, t[-1])
     figures = measure.tap_figures(reference, taps)
 
@@ -156,6 +165,7 @@ def wake():
     ready = measure.crossing(t, table["v(ready)"], vddd / 2, rising=True, after=wake_edge)
     if ready + CYCLES / freq > t[-1]:
         raise SystemExit(f"benchpost: READY {1e6 * (ready - wake_edge):.3f} us after wake leaves under {CYCLES} cycles")
+    held_ready(table, vddd, ready, ready + CYCLES / freq)
     reference, taps = tap_fits(table, freq, ready, ready + CYCLES / freq)
     figures = measure.tap_figures(reference, taps)
 
