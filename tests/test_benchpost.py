@@ -115,3 +115,21 @@ def test_both_selects_high_fails():
     table = sequencer_trace([2e-6, 30e-6], up_from=28.8e-6, down_from=28.8e-6)
     with pytest.raises(SystemExit, match="both preset selects"):
         benchpost.attempts_before(table, 1.8, 0.5e-6, 33e-6)
+
+
+# READY OVER THE MEASURED CYCLES
+
+def ready_trace(drop_at):
+    t = np.linspace(0, 2e-6, 2001)
+    ready = np.where((t > 0.5e-6) & (np.abs(t - drop_at) > 5e-9), 1.8, 0.0)
+    return {"time": t, "v(ready)": ready}
+
+
+def test_ready_held_over_the_cycles_passes():
+    benchpost.held_ready(ready_trace(1.9e-6), 1.8, 1.0e-6, 1.4e-6)
+
+
+@pytest.mark.parametrize("drop_at", [1.0e-6, 1.2e-6, 1.4e-6])
+def test_ready_drop_inside_the_cycles_fails(drop_at):
+    with pytest.raises(SystemExit, match="READY fell"):
+        benchpost.held_ready(ready_trace(drop_at), 1.8, 1.0e-6, 1.4e-6)
