@@ -122,11 +122,18 @@ crossings: build
 # build/records, and its figures go into the design review with the commit.
 RECORDS := records/records.toml
 
-records: wake-records retry-records supply-records ifgap-record
+records: wake-records amplitude-records retry-records supply-records ifgap-record
 
 wake-records: build
 	signoff sim $(RECORDS) wakeup --corner tt,ss --at freq=20e6 --samples 10 --out build/records/wake-20
 	signoff sim $(RECORDS) wakeup --corner ss --at freq=30e6 --samples 10 --out build/records/wake-ss-30
+
+# Lag at release at both ends of the preset range with 50 and 200 mVpp in
+amplitude-records: build
+	for vpp in 0.05 0.2; do \
+	  signoff sim $(RECORDS) wakeup --corner ss --at freq=30e6 --at if_vpp=$$vpp --samples 10 --out build/records/wake-ss-30-$$vpp || exit 1; \
+	  signoff sim $(RECORDS) wakeup --corner ff --at freq=12e6 --at if_vpp=$$vpp --samples 10 --out build/records/wake-ff-12-$$vpp || exit 1; \
+	done
 
 # Held at the VCTRL of 116 degrees (ff, 12 MHz) and of 575 degrees (ss, 30 MHz)
 # through the first release, as the capture record's lag search finds them.
