@@ -8,8 +8,6 @@ uluquad core locked at one mismatch sample
 
 .param f_if = {freq}
 .csparam f_if = {f_if}
-.param r_hold = 1
-.param v_start = 0.8
 .param t_stop = {1.5u + 8/f_if}
 
 * SUPPLIES
@@ -24,10 +22,10 @@ VARM arm_src 0 pwl(0 0 50n 0 50.1n {vddd})
 RARM arm_src arm 100
 
 * VCTRL HOLD FOR THE LOCK-POINT SEARCH
-* r_hold is 1 ohm for the search and 1 Tohm in the transient, which starts at v_start.
+* RCTL holds VCTRL through the search and the transient's operating point, and
+* is opened 1 ns into the transient.
 VCTL vctl_src 0 dc 0.8
-RCTL vctl_src vctrl {r_hold}
-.ic v(vctrl)={v_start}
+RCTL vctl_src vctrl 1
 
 * IF SOURCE FROM 1 KOHM
 VIF if_src 0 sin(0.9 0.05 {f_if}) ac 1
@@ -58,9 +56,7 @@ set f_hz = "$&f_if"
 .include $ROOT/benches/lock_point.ctl
 
 * CLOSED LOOP FROM THE LOCK POINT
-alterparam r_hold = 1e12
-alterparam v_start = $vlock
-reset
+alter vctl dc = $vlock
 
 * LOCK_ERR COUNT AT 12 MHZ
 * A tighter truncation error puts more time points on the detector and
@@ -69,7 +65,11 @@ reset
 if f_if lt 15e6
   option trtol=1
 end
+stop when time > 1n
 run
+alter rctl = 1e12
+delete all
+resume
 wrdata mc.txt v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl) v(lock_err) v(ref_clk)
 .endc
 .end
