@@ -1,62 +1,59 @@
 PFD lock window and zero-skew offset at the lock point of {freq}
 
-.include $ROOT/spice/uq_section.sp
-.include $ROOT/spice/uq_chain.sp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/lock_point.inc
 
-.param f_if = {freq}
-.csparam f_if = {f_if}
 .csparam vddd={vddd}
 .csparam period={1/freq}
 .param per={1/freq}
 
-* CHAIN AT THE LOCK POINT
-* The chain's .ac finds the VCTRL of one turn at {freq}. The wrapper is named
-* as the core is so that the lag script finds T0 at xcore.t0, and its loads
-* are those of stage_ac.
-.subckt lock_chain INB T1 T2 T3 T4 VCM VCTRL NB PD VDDA VSSA
-XCHAIN INB T0 T1 T2 T3 T4 VCM VCTRL NB PD VDDA VSSA uq_chain
-XDREF T0 PD VDDA VSSA uq_zcd_dummy
-XDBACK T4 PD VDDA VSSA uq_zcd_dummy
-XMIX1 T1 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
-XMIX2 T2 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
-XMIX3 T3 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
-XMIX4 T4 VSSA sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
-.ends
-
 * SUPPLIES AND BIAS
+* The real reference feeds NB, since the window ramp is a tail-current copy.
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vpd pd 0 0
 XBIAS vdda 0 pd 0 nb pb vcm vcmok uq_bias
 Cnb nb 0 40f
 Cvcm vcm 0 40f
-VIN in_src 0 dc 1.1 ac 1
-RIN in_src inb 1k
-XCORE inb tap3 tap2 tap1 tap4 vcm vctrl nb pd vdda 0 lock_chain
 
 * VCTRL
-* The source stands in for the loop and holds the op point. Through 1 Mohm the
-* PFD sees only the loop capacitor and wire load that the core puts on VCTRL.
-Vctl vctl_src 0 dc 0.6
+* The source holds the lock point that the chain's .ac found in the first deck.
+* The chain's tail gates draw no DC there, so VCTRL sits at that point without
+* them. Their capacitance on VCTRL and NB is left out as well, which gave the
+* same windows as the chain itself. Through 1 Mohm the PFD sees only the loop
+* capacitor and wire load.
+Vctl vctl_src 0 dc {vctrl_lock}
 Rctl vctl_src vctrl 1meg
 XCL1 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XCL2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 Cwctl vctrl 0 40f
 
-* Gear integration, because the trapezoidal rule stopped on a time step too
-* small at tt, 20 MHz with the bias of the VCM-ok hold.
+* STEP AND INTEGRATION
+* Gear at a 14 ps step limit gave the windows of a 7 ps step at all seven
+* sign-off points in about half the time. A 20 ps limit moved the ss, 20 MHz
+* windows by up to two bisection steps. The trapezoidal rule runs clean with
+* these inputs too, but at 14 ps it took 40 to 50 percent longer and moved the
+* ff, 20 MHz window by one step.
 .options method=gear
 
 * PFD INPUTS
 * REF and BACK start high and fall together at t0, so that the release flop
 * arms the PFD on that edge. Each run then holds two comparisons: in the first
-* BACK lags REF by skew_a, in the second it leads by skew_b.
+* BACK lags REF by skew_a, in the second it leads by skew_b. The nodes time_a
+* and time_b hold the times of BACK's two rising edges.
+* The inputs are B-sources built from 100 ps ramps, which set no breakpoints.
+* With PWL or pulse sources a run of steps at the limit through a quiet stretch
+* could end 1e-19 s short of an edge corner, and the forced step onto the corner
+* then failed to converge and stopped the run on a time step too small.
 .param t0 = 4n
 .csparam t0 = {t0}
-Vref refs 0 pulse({vddd} 0 {t0} 100p 100p {per/2-100p} {per})
-Vback backs 0 pwl(0 {vddd} {t0} {vddd} {t0+100p} 0 {t0+per/2} 0 {t0+per/2+100p} {vddd}
-+ {t0+per} {vddd} {t0+per+100p} 0 {t0+1.5*per} 0 {t0+1.5*per+100p} {vddd})
-Varm arms 0 pwl(0 0 0.5n 0 1.5n {vddd})
+.func rise(tstart) {(uramp(time-tstart) - uramp(time-tstart-100p))/100p}
+Vta time_a 0 dc {t0+per/2}
+Vtb time_b 0 dc {t0+1.5*per}
+Bref refs 0 V = {vddd}*(1 - rise({t0}) + rise({t0+per/2}) - rise({t0+per}) + rise({t0+1.5*per}))
+Bback backs 0 V = {vddd}*(1 - rise({t0}) + rise(v(time_a)) - rise({t0+per}) + rise(v(time_b)))
+Barm arms 0 V = {vddd}*(uramp(time-0.5n) - uramp(time-1.5n))/1n
 Rref refs ref 200
 Rback backs back 200
 Rarm arms arm 200
@@ -72,20 +69,13 @@ Clock lock_err 0 3f
 .control
 set num_threads=1
 
-* INPUT AT VCM
+* BIAS
 op
-let vcm_dc = v(vcm)
-if vcm_dc < 0.5
+if v(vcm) < 0.5
   echo "VCM did not start"
   quit 1
 end
-alter vin dc = vcm_dc
 destroy all
-
-* LOCK POINT
-set f_hz = "$&f_if"
-.include $ROOT/benches/lock_point.ctl
-alter vctl dc = $vlock
 
 save v(up) v(dn) v(lock_err)
 let vth = vddd/2
@@ -95,13 +85,23 @@ let tread_a = t0 + 0.85*period
 let tread_b = t0 + 1.85*period
 
 * ZERO SKEW
-tran 7p $&tread
+let up_rise = -1
+let up_fall = -1
+let dn_rise = -1
+let dn_fall = -1
+let err0a = -1
+let err0b = -1
+tran 14p $&tread
 meas tran up_rise when v(up)=$&vth rise=1 td=$&tcmp
 meas tran up_fall when v(up)=$&vth fall=1 td=$&tcmp
 meas tran dn_rise when v(dn)=$&vth rise=1 td=$&tcmp
 meas tran dn_fall when v(dn)=$&vth fall=1 td=$&tcmp
 meas tran err0a find v(lock_err) at=$&tread_a
 meas tran err0b find v(lock_err) at=$&tread_b
+if up_rise < 0 or up_fall < 0 or dn_rise < 0 or dn_fall < 0 or err0a < -0.5 or err0b < -0.5
+  echo "zero-skew edges not read"
+  quit 1
+end
 let offset_ps = ((up_fall - up_rise) - (dn_fall - dn_rise))*1e12
 let pulse_ps = (up_fall - up_rise)*1e12
 if err0a > vth or err0b > vth
@@ -130,16 +130,12 @@ while k < 7
     let skew_b = (lo_b + hi_b)/2
   end
   let ta = t0 + period/2 + skew_a
-  let ta2 = ta + 100p
-  let tf1 = t0 + period
-  let tf2 = tf1 + 100p
   let tb = t0 + 1.5*period - skew_b
-  let tb2 = tb + 100p
-  let t02 = t0 + 100p
-  alter @vback[pwl] = [ 0 $&vddd $&t0 $&vddd $&t02 0 $&ta 0 $&ta2 $&vddd $&tf1 $&vddd $&tf2 0 $&tb 0 $&tb2 $&vddd ]
+  alter vta dc = $&ta
+  alter vtb dc = $&tb
   let err_a = -1
   let err_b = -1
-  tran 7p $&tread
+  tran 14p $&tread
   meas tran err_a find v(lock_err) at=$&tread_a
   meas tran err_b find v(lock_err) at=$&tread_b
   if err_a < -0.5 or err_b < -0.5
