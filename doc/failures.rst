@@ -145,3 +145,4 @@ Integration
 - **Loop offset of 2.5 degrees at ff.** The pump's down branch idled on a PMOS diode near 1 V while VCTRL sat near 0.5 V, so each time DN turned on the charge on the sink node went into the loop capacitor: 9.8 fC a cycle at ff, 5.3 fC at tt. The down dump is now an NMOS diode at the TAIL UNIT density fed by a mirror of twice the pump current, so it idles at VCTRL. The charge error fell to 0.3 to 0.4 fC at every corner and the tap 4 error at tt, 20 MHz from 1.5 to under 1 degree.
 - **184 uA in power-down at ff.** The detector's second stage lost its supply through the power-down header and its output floated, so every VDDD gate behind it conducted. A PMOS now parks that node high in power-down, and the detector draws 47 nA from VDDD there.
 - **PFD window bench stopped under a 20 ps step limit.** To save run time the bench's transient was given a 20 ps maximum step, which gave the same windows on the first PFD. With the high-Vt PFD the tt run stopped on a time step too small at 85 ns, and the sign-off of 2019a40 had no window figures. The bench is back to its 7 ps step.
+- **PFD window bench stopped at a source corner.** In the clean-clone sign-offs of b3f3eb3 (tt, 20 MHz, trapezoidal) and c76d2de (ff, 20 MHz, Gear) a window transient stopped on a time step too small at the instant REF and BACK finished falling. A run of steps at the limit through a quiet stretch ended a fraction of a femtosecond short of the PWL corner, and the forced step onto the corner never converged. REF, BACK and ARM are now behavioural sources built from 100 ps ramps, which set no breakpoints. The transients also no longer carry the chain: a first deck finds the lock point with the chain's .ac, and the window deck holds only the bias and the PFD at that VCTRL, at a 14 ps step that gives the 7 ps windows at all seven points. The seven runs take 12 CPU-minutes in place of 56.
