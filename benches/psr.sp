@@ -32,6 +32,8 @@ CT4 tap4 0 100f
 
 XCORE if_in tap1 tap2 tap3 tap4 pd_n preset arm ref_clk los lock_err 0 0 rail_hi rail_lo vctrl vdda 0 vddd 0 uq_core
 
+.options klu
+
 .control
 set num_threads=1
 save v(xcore.t0) v(tap1) v(tap2) v(tap3) v(tap4) v(vctrl)
@@ -43,7 +45,6 @@ set f_hz = "$&f_if"
 alter vctl dc = $vlock
 alter @vif[acmag] = 0
 alter @vdda[acmag] = 1
-op
 ac lin 1 1e6 1e6
 let worst = 1e3
 let r = -db(v(xcore.t0))
