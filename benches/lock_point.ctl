@@ -30,12 +30,10 @@ if bracket eq 0
 end
 
 * SECANT
-* Regula falsi with the Illinois rule: when the same end of the bracket moves
-* twice running, the other end's lag error is given half the weight in the
-* next estimate, so that the bracket closes from both sides on a curved lag.
-* The search ends when an estimate lies within 0.5 mV of the last one or the
-* lag within 0.02 deg of 360, and the crossing is read between the two ends
-* with their true errors.
+* Regula falsi with the Illinois rule: an end of the bracket that stays put
+* twice running has its lag error halved in the next estimate, so that a
+* curved lag cannot hold one end for many steps. The crossing is read between
+* the two ends with their true errors.
 let weight_low = 1
 let weight_high = 1
 let side = 0
