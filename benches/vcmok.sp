@@ -73,7 +73,12 @@ RIF if_src if_in 1k
 .control
 set num_threads=1
 save v(pd) v(clr) v(vcm) v(vcmok) v(xbias.set) v(xbias.tout) v(xbias.vcml) i(vdda)
-tran 1n 35u
+
+* The step is capped at 2 ns, which halves the run against the 1 ns cap that
+* tran takes by default. Against a 0.5 ns cap, in seven runs at tt and ss, the
+* timed figures moved by up to 1.5 ns with it (0.4 ns with 1 ns), and the VCM
+* error by up to 0.5 mV with either.
+tran 1n 35u 0 2n
 
 let stop_us = 35
 let t_fall = -1
