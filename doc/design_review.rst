@@ -265,4 +265,26 @@ Each figure names the commit it ran on. Records are the make targets of the READ
 - Finding 29: ``pfd_skew`` (46fb18b) gave a window of 4.2 to 4.7 degrees at 12 MHz and 3.2 to 4.0 degrees at 30 MHz at the three corners. ``mc`` at 12 MHz gave no LOCK_ERR in the last 8 cycles of 10 samples (97cfbad). A step of 0.83 ns in the transient had given false LOCK_ERR cycles in clean locks (samples 3, 6 and 8 on 46fb18b and 6b6165d).
 - Finding 31: the lock run at tt, 20 MHz drew 3.83 mW (4ad9c22, CI lock bench), against 3.80 before.
 - Finding 32: ``stab`` at ss, 85 C gave a buffer margin of 62.5 degrees and at ff, -40 C 61.2 degrees (6bba5e7). The preset bench at the four crossings gave 189.9 (ff, -40 C, 12 MHz) to 514.7 degrees (ss, 85 C, 30 MHz) (796f8f0).
-- Finding 33: the wake-up record over 10 samples (e07d3e5) reached READY in 2.98 to 3.68 us at ss, 20 MHz (mean plus 3 sigma 4.04 us, over the 4 us row by 0.04 us) and 2.56 to 3.42 us at ss, 30 MHz (mean plus 3 sigma 3.87 us). Every sample released PRESET once and locked. At ss, 30 MHz the lag at release spread from 355.7 to 528.6 degrees, because with the 20 kohm servo zero of that commit VPRE was still settling in some samples (sample 10: 0.749 V at release and 0.735 V 0.1 us later). The zero is 30 kohm since 133f4ca, which cut the settling at ss from 1.8 to 1.5 us after PD. The preset bench over 30 samples gave a sigma of 15.3 degrees at ss, 30 MHz (476 to 541) and 6.2 degrees at ff, 12 MHz (177.6 to 200.8), so the release lag does not stay inside the capture range at 3 sigma, and a part outside it is retried from the rail. The wake-up record at tt, 20 MHz and the 50 and 200 mVpp runs were not made.
+- Finding 33: the wake-up records over 10 samples (``make wake-records``) released PRESET once in every sample and every sample reached READY.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case (commit)
+       - Wake-up, us
+       - Mean + 3 sigma, us
+       - Lag at release, deg
+     * - tt, 20 MHz (845993f)
+       - 2.63 to 2.93
+       - 3.04
+       - 353.7 to 381.9 (sigma 10.1)
+     * - ss, 20 MHz (845993f)
+       - 3.23 to 3.73
+       - 3.92
+       - 382.6 to 439.7 (sigma 21.3)
+     * - ss, 30 MHz (af02587)
+       - 2.99 to 3.46
+       - 3.62
+       - 456.7 to 532.3 (sigma 25.0)
+
+  The earlier record on e07d3e5, with the 20 kohm servo zero, gave a mean plus 3 sigma of 4.04 us at ss, 20 MHz and a lag at release of 355.7 to 528.6 degrees at ss, 30 MHz, with VPRE still settling in some samples. The zero is 30 kohm since 133f4ca. At ss, 30 MHz the lag's mean plus 3 sigma is 580 degrees, past the capture edge near 540, although the three samples released at 531 to 532 degrees locked on their first release. The preset bench over 30 samples gave a sigma of 15.3 degrees at ss, 30 MHz and 6.2 degrees at ff, 12 MHz (177.6 to 200.8), so the release lag does not stay inside the capture range at 3 sigma, and a part outside it is retried from the rail.
