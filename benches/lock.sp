@@ -50,14 +50,14 @@ set wr_vecnames
 option numdgt=9
 save v(vddd) v(pd_n) v(ready) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.xcore.t0) v(xdut.preset) v(xdut.vctrl) v(xdut.xcore.vpre) i(vdda) i(vddd)
 
-* END 12 CYCLES AFTER READY
+* END 10 CYCLES AFTER READY
 * READY is held low until PD_N rises, so its first rise is the lock. A run
 * without READY goes on to t_stop.
 stop when v(ready) > $&vth
 run
 let t_ready = time[length(time)-1]
 if t_ready < t_stop
-  let t_end = t_ready + 12/f_if
+  let t_end = t_ready + 10/f_if
   delete all
   stop when time > $&t_end
   resume

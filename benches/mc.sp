@@ -8,7 +8,9 @@ uluquad core locked at one mismatch sample
 
 .param f_if = {freq}
 .csparam f_if = {f_if}
-.param t_stop = {1.5u + 8/f_if}
+* From the lock point VCTRL settles within 0.6 us and then wanders by under a
+* millivolt, so the figures come from the 8 cycles after 1 us.
+.param t_stop = {1u + 8/f_if}
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 {vdd} 1 {vdd})
