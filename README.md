@@ -15,17 +15,17 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit b3f3eb3 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That run ended SIGNOFF FAIL for uluquad, because the PFD window bench stopped on a time step too small at tt, 20 MHz (the bench runs on Gear integration since 8cb5c55, which gave 0.510 / 0.553 ns there), and SIGNOFF PASS for the drawn chain. It took 47 minutes of wall time on 8 cores (AMD EPYC): the README's lock run 406 s, the sign-off of uluquad 2256 s and 279 CPU-minutes, that of the chain 105 s. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit 7a287a7 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That run ended SIGNOFF OPEN for uluquad, with every failing row on the pending list, and SIGNOFF PASS for the drawn chain, exit 0. It took 25.0 minutes of wall time on 8 cores (AMD EPYC): the README's lock run 237 s, the sign-off of uluquad 1263 s and 150 CPU-minutes, that of the chain 184 s beside it. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.65 / 0.32 / 0.32 | 1.65 / 0.62 / 0.16 | 0.37 / 0.19 / 0.46 | 5 deg |
-| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.56 / 0.23 / 0.22 | 1.09 / 0.34 / 0.20 | 0.19 / 0.23 / 0.36 | 3 deg (stretch 1.5) |
-| amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.04 / 0.14 | 0.70 / 0.48 / 0.29 | 0.16 / 0.22 / 0.29 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
-| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.83 | | | 3 deg, open |
-| PD_N to READY, 20 MHz | wake | 2.68 | 3.58 | 2.63 | 4 us |
+| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.65 / 0.34 / 0.49 | 1.63 / 0.69 / 0.06 | 0.40 / 0.18 / 0.61 | 5 deg |
+| adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.56 / 0.26 / 0.36 | 1.08 / 0.39 / 0.07 | 0.19 / 0.22 / 0.49 | 3 deg (stretch 1.5) |
+| amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.04 / 0.14 | 0.70 / 0.48 / 0.28 | 0.16 / 0.22 / 0.30 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
+| phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.85 | | | 3 deg, open |
+| PD_N to READY, 20 MHz | wake | 2.70 | 3.60 | 2.50 | 4 us |
 | supply power, 20 MHz | lock | 3.83 | | | 4.0 mW |
-| power-down current, last 1 us of 3.5 us | wake | 0.094 | 0.075 | 0.457 | 2 uA |
+| power-down current, last 1 us of 3.5 us | wake | 0.095 | 0.076 | 0.448 | 2 uA |
 | supply rejection, worst tap at 1 MHz, 12 / 30 MHz lock point | psr | 34.4 / 33.9 | 34.7 / 32.6 | 33.2 / 31.1 | 30 dB |
 | buffer phase margin | stab | 60.6 | 61.5 | 60.8 | 60 deg |
 | stage gain spread, 12 to 30 MHz | stage_ac | 0.122 | 0.127 | 0.049 | 0.15 dB |
@@ -34,6 +34,7 @@ The table is from the runs that the sign-off made in a .ci/run on a clean clone 
 | PD to VCMOK, uq_bias alone | vcmok | 1.47 (30 samples 1.41 to 1.54) | 1.90 (30 samples to 2.02) | 1.18 | 2.1 us |
 | supply monitor, VDDA falling / rising | supmon | 1.609 / 1.665 | 1.596 / 1.650 | 1.624 / 1.675 | 1.55 (ff 1.60) to 1.71 V |
 | lock window, 12 / 30 MHz, smaller / larger side | pfd_skew | 4.14 / | / 3.67 | 4.45 / 3.98 | at least 3 / at most 5 deg |
+| lock window at 20 MHz, smaller / larger side | pfd_skew | 0.510 / 0.553 | 0.510 / 0.597 | 0.575 / 0.597 | at least 0.35 / at most 0.69 ns |
 | LOCK_ERR in the last 8 cycles, 12 MHz | mc, 10 samples | none | | | none in any |
 | detector settling after release | zcd | 253 | 304 | 252 | 500 ns |
 
