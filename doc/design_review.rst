@@ -252,6 +252,11 @@ The circuit with the native-cascode chain drawn and extracted was reviewed with 
      - serious
      - The bounded VCM-ok hold (finding 25), a preset servo and follower sized for matching, and the rail-triggered retry (finding 28).
      - ``make wake-records``; rows ``preset_window_mismatch_slow`` and ``preset_window_mismatch_fast`` (both open).
+   * - 34
+     - A release at 580.6 degrees at ss, 30 MHz (retry record) crept toward a lock near 720 degrees, and READY rose with tap 4 15.3 degrees off and VCTRL still above the floor flag. Parts at ss, 30 MHz release up to 595 degrees at 3 sigma.
+     - serious
+     - Not fixed. A check of a middle tap's sign at the REF edge would tell a lock near 720 degrees from one at 360.
+     - ``make retry-records``; listed in signoff/pending.
 
 Runs behind the review of the drawn chain
 -----------------------------------------
