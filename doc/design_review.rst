@@ -36,7 +36,7 @@ The plan was broken before any circuit was drawn by working concrete cases throu
      - A second lock exists two turns away at low gm, and PRESET may end before VCTRL reaches VPRE.
      - serious
      - Every tail has a floor from NB. VPRE is buffered to charge the loop capacitor within 0.2 us at the slow corner.
-     - ``wake`` and ``lock`` print VPRE minus VCTRL at release (``release_vpre_error_mv``).
+     - ``wake`` and ``lock`` print VPRE minus VCTRL at release (``release_vpre_error_mv``). The retry record at ss, 30 MHz, held to a release at 580.6 degrees on c864b48, is the case of a start near two turns, and it fails: READY rose with tap 4 15.3 degrees off (finding 34, open).
    * - 6
      - A lock window that samples UP or DN holds the PFD reset pulse at zero error, which leaves about 1 degree of window at ff, 85 C, 30 MHz.
      - serious
@@ -253,7 +253,7 @@ The circuit with the native-cascode chain drawn and extracted was reviewed with 
      - The bounded VCM-ok hold (finding 25), a preset servo and follower sized for matching, and the rail-triggered retry (finding 28).
      - ``make wake-records``; rows ``preset_window_mismatch_slow`` and ``preset_window_mismatch_fast`` (both open).
    * - 34
-     - A release at 580.6 degrees at ss, 30 MHz (retry record) crept toward a lock near 720 degrees, and READY rose with tap 4 15.3 degrees off and VCTRL still above the floor flag. Parts at ss, 30 MHz release up to 595 degrees at 3 sigma.
+     - The case of findings 5 and 33 seen again on the final circuit. A release at 580.6 degrees at ss, 30 MHz (retry record) crept toward a lock near 720 degrees, and READY rose with tap 4 15.3 degrees off and VCTRL still above the floor flag. Parts at ss, 30 MHz release up to 595 degrees at 3 sigma.
      - serious
      - Not fixed. A check of a middle tap's sign at the REF edge would tell a lock near 720 degrees from one at 360.
      - ``make retry-records``; listed in signoff/pending.
@@ -266,7 +266,7 @@ Each figure names the commit it ran on. Records are the make targets of the READ
 - Finding 25: ``vcmok`` (a0336c8) set VCMOK 1.47 us (tt), 1.90 us (ss) and 1.18 us (ff) after PD, and 1.41 to 1.54 us (tt) and 1.79 to 2.02 us (ss) over 30 samples, with no sample that failed to set it. With the comparator held off, the timer set VCMOK 2.22 us after PD at ss. VCM at VCMOK was 5.6 to 8.3 mV below its final value, which the ``vcm_at_vcmok`` row keeps open; the lock runs' T0 drift over the measured cycles stayed at 0.34 to 1.44 mV.
 - Finding 26: ``supmon`` (10ee862) put the VDDA thresholds at 1.609 / 1.665 V (tt), 1.596 / 1.650 (ss) and 1.624 / 1.675 (ff), falling / rising, and 1.560 to 1.690 V over 30 samples at tt and ss. The lowest supply at which the whole circuit locked was 1.55 V at tt, 20 MHz and at ss, 12 and 30 MHz (7346db8), and 1.60 V at ff with the monitor held off (at 1.55 V, ff, 12 MHz, tap 4 sat 5.5 degrees from 360). The 100 us ramp record (e07d3e5, tt, 20 MHz) released PRESET once, at 93.8 us with VDDD at 1.689 V, and READY rose once, at 94.3 us with VDDD at 1.697 V, and stayed under 0.4 mV before that. UV falls 0.54 to 1.03 us after PD, inside the VCM-ok hold. After a power-off of 0.5 us UV reaches only 31% of VDDA at 0.6 V of the next 0.2 us ramp; this is open. In the dip record (3591aee, tt, 20 MHz, VDDA down to 1.2 V for 2 us after lock, PD_N high) READY fell 74 ns after VDDA crossed the middle of the dip and rose again, once, 2.36 us after VDDA came back, with tap 4 0.29 degrees from 360 and the worst adjacent pair 0.19 degrees off over the last 8 cycles.
 - Finding 27: the IF gap record at ss, 30 MHz with a 120 ns gap (3591aee) dropped READY 223 ns after the IF stopped, which is 103 ns after it came back, and READY rose again 0.90 us after that, with tap 4 0.22 degrees from 360 and the worst adjacent pair 0.25 degrees off. The runs at tt, 20 MHz and ff, 12 MHz were made on 7346db8 only.
-- Finding 28: ``rail`` put the top flag 0.92 to 1.07 V and the floor flag 0.43 to 0.55 V over the corners, at least 80 mV from the lock points (6bba5e7). The retry record at ff, 12 MHz released at 116 degrees, ran VCTRL to its top rail and retried from the higher-lag trim. On 6bba5e7 that retry released at 260.9 degrees and READY rose 7.87 us after PD_N. On e07d3e5, with the monitor and the new hold, VCTRL's swing from the rail back to the preset stopped REF long enough for LOS, which reset the sequencer and its trim, so the second release came from the nominal preset at 196.3 degrees; it locked and READY rose 6.45 us after PD_N. The retry record at ss, 30 MHz (6bba5e7) released at 580.9 degrees, ran VCTRL to its floor, retried from the lower-lag trim at 432.2 degrees, and READY rose 8.12 us after PD_N. On c864b48 the retry record at ss, 30 MHz, held to a release at 580.6 degrees, did not reach the floor: the loop crept toward a lock a whole turn too many, near 720 degrees, and READY rose 4.66 us after PD_N with tap 4 15.3 degrees off, the taps at 24 to 37 mV and VCTRL still falling from 0.57 V to 0.49 V by 9.9 us, above the floor flag. This is a new serious finding. No check tells a lock near 720 degrees from one at 360, and the wake-up records put the lag at release of ss, 30 MHz parts up to 595 degrees at 3 sigma. It is listed in signoff/pending. On c864b48 the retry record at ff, 12 MHz again released first at 116.3 degrees and, after the loss of signal during the swing from the rail, a second time from the nominal preset at 196.3 degrees, and READY rose 6.62 us after PD_N. A trim that outlives LOS was tried on e9cdef0 and withdrawn, because the sequencer then waited on a reset edge of PD_N that the co-simulation does not deliver at time zero.
+- Finding 28: ``rail`` put the top flag 0.92 to 1.07 V and the floor flag 0.43 to 0.55 V over the corners, at least 80 mV from the lock points (6bba5e7). The retry record at ff, 12 MHz released at 116 degrees, ran VCTRL to its top rail and retried from the higher-lag trim. On 6bba5e7 that retry released at 260.9 degrees and READY rose 7.87 us after PD_N. On e07d3e5, with the monitor and the new hold, VCTRL's swing from the rail back to the preset stopped REF long enough for LOS, which reset the sequencer and its trim, so the second release came from the nominal preset at 196.3 degrees; it locked and READY rose 6.45 us after PD_N. The retry record at ss, 30 MHz (6bba5e7) released at 580.9 degrees, ran VCTRL to its floor, retried from the lower-lag trim at 432.2 degrees, and READY rose 8.12 us after PD_N. On c864b48 the retry record at ss, 30 MHz, held to a release at 580.6 degrees, did not reach the floor: the loop crept toward a lock a whole turn too many, near 720 degrees, and READY rose 4.66 us after PD_N with tap 4 15.3 degrees off, the taps at 24 to 37 mV and VCTRL still falling from 0.57 V to 0.49 V by 9.9 us, above the floor flag. This repeats the false lock of findings 5 and 33, so the tail floor alone does not keep READY off it. No check tells a lock near 720 degrees from one at 360, and the wake-up records put the lag at release of ss, 30 MHz parts up to 595 degrees at 3 sigma. It is listed in signoff/pending. On c864b48 the retry record at ff, 12 MHz again released first at 116.3 degrees and, after the loss of signal during the swing from the rail, a second time from the nominal preset at 196.3 degrees, and READY rose 6.62 us after PD_N. A trim that outlives LOS was tried on e9cdef0 and withdrawn, because the sequencer then waited on a reset edge of PD_N that the co-simulation does not deliver at time zero.
 - Finding 29: ``pfd_skew`` (46fb18b) gave a window of 4.2 to 4.7 degrees at 12 MHz and 3.2 to 4.0 degrees at 30 MHz at the three corners. ``mc`` at 12 MHz gave no LOCK_ERR in the last 8 cycles of 10 samples (97cfbad). A step of 0.83 ns in the transient had given false LOCK_ERR cycles in clean locks (samples 3, 6 and 8 on 46fb18b and 6b6165d).
 - Finding 31: the lock run at tt, 20 MHz drew 3.83 mW (4ad9c22, CI lock bench), against 3.80 before.
 - Finding 32: ``stab`` at ss, 85 C gave a buffer margin of 62.5 degrees and at ff, -40 C 61.2 degrees (6bba5e7). The preset bench at the four crossings gave 189.9 (ff, -40 C, 12 MHz) to 514.7 degrees (ss, 85 C, 30 MHz) (796f8f0).

@@ -46,7 +46,7 @@ Preset
 - **Preset spread, third attempt.** The servo mirror at four times its area (W=16, L=8), the servo pair and its degeneration at four times, the Iref copies twice as long and wide, and the follower pair and mirror at four times (L=1 and L=4) brought the sigma at ss, 30 MHz to 15.3 degrees (476 to 538 over 30 samples) with the nominal point 2.4 degrees lower (commit 796f8f0). At ff, 12 MHz the sigma is 6.2 degrees around a nominal 190.9 degrees, so 14 of 30 samples fall under 190. What remains is mostly the replica load OTAs' own offset and tail mismatch against the chain, which more copies would cut only at a cost in current that the power row does not leave. Both preset rows over mismatch stay open, and a release outside the capture range is retried from the rail that VCTRL reaches.
 - **Servo overshot after power-down.** With the larger servo mirror and follower gates of the third attempt, the 20 kohm zero resistor left the servo underdamped, VPRE overshot after PD and settled 1.8 us after it at ss, and some wake-up samples were released with VPRE still moving (sample 10 at ss, 30 MHz read 0.749 V at release and 0.735 V 0.1 us later). The zero resistor is 30 kohm, which settles VPRE 1.5 us after PD at ss and a trim step within 0.83 us at every corner (commit 133f4ca).
 - **Trim lost through a loss of signal.** In the retry record at ff, 12 MHz on e07d3e5 the swing of VCTRL from the top rail to the new preset stopped REF for over 200 ns, LOS reset the sequencer and with it the trim, and the second release came from the nominal preset again (196.3 degrees, READY at 6.45 us). A sequencer that cleared the trim on PD_N alone hung in PRESET in the lock bench, because the co-simulation gives PD_N no edge at time zero, so the register that PD_N alone resets never saw a reset. It was withdrawn (commit f27fb86), so a retry can still repeat the nominal preset after a loss of signal.
-- **False READY after a release past the capture edge.** The retry record at ss, 30 MHz, released at 580.6 degrees on c864b48, ran toward a lock near 720 degrees instead of to the floor, and READY rose with tap 4 15.3 degrees off. Near that point the section gm is low and the taps shrink to 24 to 37 mV. LOCK_ERR stayed low for 8 cycles while VCTRL was still moving, and why it did was not traced. On 6bba5e7 the same record reached the floor flag and retried. Not fixed. A check of a middle tap's sign at the REF edge (TAP3 is high there at a true lock and near its crossing at 720 degrees) would tell the two apart.
+- **False READY after a release past the capture edge.** The retry record at ss, 30 MHz, released at 580.6 degrees on c864b48, ran toward a lock near 720 degrees instead of to the floor, and READY rose with tap 4 15.3 degrees off. Near that point the section gm is low and the taps shrink to 24 to 37 mV. LOCK_ERR stayed low for 8 cycles while VCTRL was still moving, and why it did was not traced. On 6bba5e7 the same record reached the floor flag and retried. The tail floor from NB was meant to keep such a part off a second lock, and it does not keep READY off this one. Not fixed. A check of a middle tap's sign at the REF edge (TAP3 is high there at a true lock and near its crossing at 720 degrees) would tell the two apart.
 - **Retry record at ff, 10 MHz never reached READY.** The retry acquired from 197 degrees, but the lock range ends near 10 MHz at the fast corner and the error crept to -4 degrees with VCTRL near 0.37 V. The record at ff runs at 11 MHz.
 
 Bias and READY
