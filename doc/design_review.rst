@@ -270,7 +270,7 @@ Each figure names the commit it ran on. Records are the make targets of the READ
 - Finding 29: ``pfd_skew`` (46fb18b) gave a window of 4.2 to 4.7 degrees at 12 MHz and 3.2 to 4.0 degrees at 30 MHz at the three corners. ``mc`` at 12 MHz gave no LOCK_ERR in the last 8 cycles of 10 samples (97cfbad). A step of 0.83 ns in the transient had given false LOCK_ERR cycles in clean locks (samples 3, 6 and 8 on 46fb18b and 6b6165d).
 - Finding 31: the lock run at tt, 20 MHz drew 3.83 mW (4ad9c22, CI lock bench), against 3.80 before.
 - Finding 32: ``stab`` at ss, 85 C gave a buffer margin of 62.5 degrees and at ff, -40 C 61.2 degrees (6bba5e7). The preset bench at the four crossings gave 189.9 (ff, -40 C, 12 MHz) to 514.7 degrees (ss, 85 C, 30 MHz) (796f8f0).
-- CI time: the clean-clone .ci/run of 7a287a7 took 25.0 minutes on 8 cores (README lock run 237 s, uluquad sign-off 1263 s and 150 CPU-minutes, the chain's 184 s beside it), against 47 minutes for b3f3eb3. The lock and wake benches end 10 cycles after READY and the wake bench powers down 10 cycles after its first READY, the PFD window transients no longer carry the chain, the lock-point search solves each point once and brackets by a secant, and the mc runs take their cycles after 1 us. A second run, of 93bcb76, gave the same figures in 28.8 minutes, with every run about 20% slower.
+- CI time: the clean-clone .ci/run of 7a287a7 took 1500.6 s on 8 cores, 0.6 s over 25 minutes (README lock run 237 s, uluquad sign-off 1263 s and 150 CPU-minutes, the chain's 184 s beside it), against 47 minutes for b3f3eb3. The lock and wake benches end 10 cycles after READY and the wake bench powers down 10 cycles after its first READY, the PFD window transients no longer carry the chain, the lock-point search solves each point once and brackets by a secant, and the mc runs take their cycles after 1 us. A second run, of 93bcb76, gave the same figures in 28.8 minutes, with every run about 20% slower.
 - Finding 33: the wake-up records over 10 samples (``make wake-records``) released PRESET once in every sample and every sample reached READY.
 
   .. list-table::

@@ -15,7 +15,7 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit 7a287a7 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That run ended SIGNOFF OPEN for uluquad, with every failing row on the pending list, and SIGNOFF PASS for the drawn chain, exit 0. It took 25.0 minutes of wall time on 8 cores (AMD EPYC): the README's lock run 237 s, the sign-off of uluquad 1263 s and 150 CPU-minutes, that of the chain 184 s beside it. A second clean-clone run, of 93bcb76, which only starts the rail bench earlier, gave the same figures in 28.8 minutes on the same kind of machine, whose single-thread lock run took 285 s there, 20% longer, so the 25-minute aim is not held with margin. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit 7a287a7 on 2026-12-24 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it). That run ended SIGNOFF OPEN for uluquad, with every failing row on the pending list, and SIGNOFF PASS for the drawn chain, exit 0. It took 1500.6 s of wall time, 0.6 s over 25 minutes, on 8 cores (AMD EPYC): the README's lock run 237 s, the sign-off of uluquad 1263 s and 150 CPU-minutes, that of the chain 184 s beside it. A second clean-clone run, of 93bcb76, which only starts the rail bench earlier, gave the same figures in 28.8 minutes on the same kind of machine, whose single-thread lock run took 285 s there, 20% longer, so the 25-minute aim is not held with margin. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
