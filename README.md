@@ -1,6 +1,6 @@
 # uluquad
 
-uluquad is a SKY130 hard macro that feeds the image-reject mixer of a receiver. From a 12 to 30 MHz IF sine it returns four taps 90 degrees apart, with a power-down pin and a defined wake-up. Four first-order gm-C all-pass sections, each H(s) = (gm/C - s)/(gm/C + s), are tuned by a delay-locked loop until the fourth tap lags the input by a whole turn. A constant-gm reference sets every bias, and a SystemVerilog sequencer runs the wake-up and lock detection.
+uluquad is a SKY130 hard macro that feeds the image-reject mixer of a receiver. From a 12 to 30 MHz IF sine it returns four taps 90 degrees apart, with a power-down pin and a defined wake-up. Four first-order gm-C all-pass sections, each H(s) = (gm/C - s)/(gm/C + s), are tuned by a delay-locked loop until the fourth tap lags the input buffer's output by a whole turn. A constant-gm reference sets every bias, and a SystemVerilog sequencer runs the wake-up and lock detection.
 
 ```
 IF_IN -Cin- INB -[B0]- T0 -[S1]- X1 -[B1]- T1 -[S2]- ... -[S4]- X4 -[B4]- T4 -[S5]-[B5]
@@ -11,7 +11,7 @@ REF, BACK -> PFD (TSPC, lock window) -> charge pump -> VCTRL (10 pF) -> every se
 PD_N, REF, LOCK_ERR -> uq_seq -> PRESET, PFD_ARM, READY
 ```
 
-The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, so TAP(k+1) lags TAP(k) by 90 degrees and TAP4 lags the input by 360 degrees.
+The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, so TAP(k+1) lags TAP(k) by 90 degrees and TAP4 lags T0, the input buffer's output, by 360 degrees; the IF_IN pin leads T0 by the input buffer's lag.
 
 ## Results
 
@@ -19,7 +19,7 @@ The table is from the runs that the sign-off made in a .ci/run on a clean clone 
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| tap 4 from 360 deg, 12 / 20 / 30 MHz | lock | 0.65 / 0.34 / 0.49 | 1.63 / 0.69 / 0.06 | 0.40 / 0.18 / 0.61 | 5 deg |
+| tap 4 from 360 deg, against T0, 12 / 20 / 30 MHz | lock | 0.65 / 0.34 / 0.49 | 1.63 / 0.69 / 0.06 | 0.40 / 0.18 / 0.61 | 5 deg |
 | adjacent-tap phase error, 12 / 20 / 30 MHz | lock | 0.56 / 0.26 / 0.36 | 1.08 / 0.39 / 0.07 | 0.19 / 0.22 / 0.49 | 3 deg (stretch 1.5) |
 | amplitude balance, 12 / 20 / 30 MHz | lock | 0.21 / 0.04 / 0.14 | 0.70 / 0.48 / 0.28 | 0.16 / 0.22 / 0.30 | 1.0 dB (stretch 0.5, missed at ss, 12 MHz) |
 | phase error with mismatch, mean + 3 sigma, 20 MHz | mc, 20 samples | 3.85 | | | 3 deg, open |
