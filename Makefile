@@ -95,8 +95,14 @@ stab start: build check-args
 
 # CROSSINGS
 # Runs outside the sign-off: slow process hot and fast process cold with the
-# passives at the sign-off corner's extreme, and VDDA and VDDD 0.18 V apart.
-CROSSINGS := "ss --at temp=85" "ff --at temp=-40" "ss --at vddd=1.89" "ff --at vddd=1.71"
+# passives at the sign-off corner's extreme, fast and hot with both supplies at
+# 1.71 V, and VDDA and VDDD 0.18 V apart. The sign-off itself judges balance and
+# rejection at 85 C and 1.71 V at every process.
+CROSSINGS := "ss --at temp=85" "ff --at temp=-40" "ff --at vdd=1.71 --at vddd=1.71" "ss --at vddd=1.89" "ff --at vddd=1.71"
+# Passives against transistors: slow transistors with low resistors and
+# capacitors at 85 C and 1.71 V, the corner ss_lowrc of the records
+# configuration, where the reference current is highest.
+LOWRC_BENCHES := lock preset psr
 # stab runs on VDDA alone, so the supply splits leave it as at the corner.
 STAB_CROSSINGS := "ss --at temp=85" "ff --at temp=-40"
 
@@ -114,6 +120,13 @@ crossings: build
 	      echo "== $$bench --corner $$case --at freq=$$freq"; \
 	      signoff sim $(CONFIG) $$bench --corner $$case --at freq=$$freq --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
 	    done; \
+	  done; \
+	done
+	@for bench in $(LOWRC_BENCHES); do \
+	  for freq in 12e6 30e6; do \
+	    out=build/crossings/$$bench-ss_lowrc-$$freq; \
+	    echo "== $$bench --corner ss_lowrc --at freq=$$freq"; \
+	    signoff sim $(RECORDS) $$bench --corner ss_lowrc --at freq=$$freq --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
 	  done; \
 	done
 

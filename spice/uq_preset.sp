@@ -1,7 +1,7 @@
 .subckt uq_preset VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B
 
 * LEVEL STRING
-* A copy of the VCM branch at half its current, with Rd on top, so that the
+* A copy of the VCM branch at half its current and density, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ PB unit, Iref, twice as long and wide for matching to XIS
 XRD VR RD1 VSSA sky130_fd_pr__res_high_po_0p35 L=2.80 mult=1 $ Rd base, alone for the lower-lag preset
@@ -12,8 +12,10 @@ XRL RD2 VIN VSSA sky130_fd_pr__res_high_po_0p35 L=2.00 mult=1 $ with XRD the nom
 * either supply 0.18 V above the other.
 XSU RD1 LAG_UP RD2 VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ on at the nominal preset, 100 ohm at ss cold, 1.5 percent of Rd
 XSL RD2 LAG_DOWN_B VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ same switch, on for the lower-lag preset
-XRS VIN VS VSSA sky130_fd_pr__res_high_po_0p35 L=23 mult=1 $ twice the VCM resistor at half the current
-XMD VS VS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VCM diode density
+XMD1 VIN VIN VS VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ upper VCM diode at half its current and half its width, so VIN meets VCM
+XMD2 VS VS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ lower VCM diode, same density
+XRS1 VIN VR2 VSSA sky130_fd_pr__res_high_po_0p35 L=90 mult=1 $ the VCM resistor unit, twice over at half the current
+XRS2 VR2 VSSA VSSA sky130_fd_pr__res_high_po_0p35 L=90 mult=1 $ series unit
 
 * REPLICA LOAD OTAS
 * Four of the section's own load OTA in unity feedback on VSERVO, with Is pushed
