@@ -12,9 +12,9 @@ XRL RD2 VIN VSSA sky130_fd_pr__res_high_po_0p35 L=2.00 mult=1 $ with XRD the nom
 * either supply 0.18 V above the other.
 XSU RD1 LAG_UP RD2 VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ on at the nominal preset, 100 ohm at ss cold, 1.5 percent of Rd
 XSL RD2 LAG_DOWN_B VIN VDDA sky130_fd_pr__pfet_01v8_lvt W=140 L=0.35 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ same switch, on for the lower-lag preset
-XMD1 VIN VIN VS VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ upper VCM diode at half its current and half its width, so VIN meets VCM
-XMD2 VS VS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ lower VCM diode, same density
-XRS1 VIN VR2 VSSA sky130_fd_pr__res_high_po_0p35 L=90 mult=1 $ the VCM resistor unit, twice over at half the current
+XMD1 VIN VIN VS VSSA sky130_fd_pr__nfet_01v8_lvt W=48 L=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ upper VCM diode at a quarter of its current and width, so VIN meets VCM
+XMD2 VS VS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=48 L=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ lower VCM diode, same density
+XRS1 VIN VR2 VSSA sky130_fd_pr__res_high_po_0p35 L=90 mult=1 $ the VCM resistor unit: two in series at a quarter of the current, against two in parallel in VCM
 XRS2 VR2 VSSA VSSA sky130_fd_pr__res_high_po_0p35 L=90 mult=1 $ series unit
 
 * REPLICA LOAD OTAS
