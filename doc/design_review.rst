@@ -257,6 +257,11 @@ The circuit with the native-cascode chain drawn and extracted was reviewed with 
      - serious
      - Not fixed. A check of a middle tap's sign at the REF edge would tell a lock near 720 degrees from one at 360.
      - ``make retry-records``; listed in signoff/pending.
+   * - 35
+     - At 85 C, 1.71 V, VCM up to 1.38 V starved the loads: balance 1.95 dB.
+     - serious
+     - VCM from two low-Vt diodes and resistors; buffer tail eight times the load's.
+     - Hot low-supply rows; ``make crossings``.
 
 Runs behind the review of the drawn chain
 -----------------------------------------

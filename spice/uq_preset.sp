@@ -1,7 +1,7 @@
 .subckt uq_preset VDDA VSSA PD NB PB VPRE LAG_UP LAG_DOWN_B
 
 * LEVEL STRING
-* A copy of the VCM branch at half its current and density, with Rd on top, so that the
+* A copy of the VCM branch at a quarter of its current, with Rd on top, so that the
 * replica sees the sections' input level and VR sits Iref times Rd above it.
 XMS VR PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ PB unit, Iref, twice as long and wide for matching to XIS
 XRD VR RD1 VSSA sky130_fd_pr__res_high_po_0p35 L=2.80 mult=1 $ Rd base, alone for the lower-lag preset
