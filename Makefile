@@ -86,15 +86,18 @@ check-args: setup
 
 TEMP_AT = $(if $(strip $(TEMP)),--at temp=$(TEMP))
 
+# The corner's own temperature (or TEMP) and supplies, so that rows at other
+# supplies and temperatures add no runs to the one asked for.
 lock wake psr mc preset: build check-args
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $(TEMP_AT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at freq=$(FREQ) $$($(PYTHON) -m uluquad.args --freq '$(FREQ)' --corner '$(CORNER)' --temp '$(TEMP)' --point)
 
 # stab and start cover 12 to 30 MHz in one run, so they take no FREQ
 stab start: build check-args
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(TEMP_AT)
 
 # CROSSINGS
-# Runs outside the sign-off: slow process hot and fast process cold with the
+# Each case starts from its corner's own point, which the case's --at then
+# moves. Runs outside the sign-off: slow process hot and fast process cold with the
 # passives at the sign-off corner's extreme, fast and hot with both supplies at
 # 1.71 V, and VDDA and VDDD 0.18 V apart. The sign-off itself judges balance and
 # rejection at 85 C and 1.71 V at every process.
@@ -114,11 +117,13 @@ crossings: build
 	  signoff sim $(CONFIG) stab --corner $$case --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
 	done
 	@for case in $(CROSSINGS); do \
+	  corner=$${case%% *}; \
 	  for bench in preset lock; do \
 	    for freq in 12e6 30e6; do \
 	      out=build/crossings/$$bench-$$(echo $$case $$freq | tr -c 'a-z0-9.' '_'); \
+	      point=$$($(PYTHON) -m uluquad.args --freq $$freq --corner $$corner --point); \
 	      echo "== $$bench --corner $$case --at freq=$$freq"; \
-	      signoff sim $(CONFIG) $$bench --corner $$case --at freq=$$freq --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
+	      signoff sim $(CONFIG) $$bench --corner $$corner $$point $${case#* } --at freq=$$freq --samples 0 --out $$out | grep -v '^Not a sign-off' || exit 1; \
 	    done; \
 	  done; \
 	done

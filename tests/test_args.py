@@ -20,3 +20,10 @@ def test_good_arguments():
 def test_bad_arguments(argv, message):
     with pytest.raises(SystemExit, match=message):
         args.main(argv)
+
+
+def test_point_holds_the_corner(capsys):
+    assert args.main(["--freq", "20e6", "--corner", "ss", "--point"]) == 0
+    assert capsys.readouterr().out.split() == ["--at", "temp=-40", "--at", "vdd=1.71", "--at", "vddd=1.71"]
+    assert args.main(["--freq", "20e6", "--corner", "ff", "--temp", "27", "--point"]) == 0
+    assert capsys.readouterr().out.split() == ["--at", "temp=27", "--at", "vdd=1.89", "--at", "vddd=1.89"]
