@@ -15,7 +15,7 @@ The pins are numbered in lag order: TAP1 = T3, TAP2 = T2, TAP3 = T1, TAP4 = T4, 
 
 ## Results
 
-The table is from the runs of `signoff run signoff/uluquad.toml` on commit a73797b on 2026-12-25, on 8 cores (AMD EPYC), which ended SIGNOFF OPEN with every failing row on the pending list. The last clean-clone .ci/run, of 7a287a7 before the VCM branch of this table, took 1500.6 s of wall time, 0.6 s over 25 minutes, on 8 cores, and a second, of 93bcb76, 28.8 minutes; the rows at 85 C and 1.71 V add nine lock runs and nine core runs, so the 25-minute aim is not held. The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
+The table is from the runs that the sign-off made in a .ci/run on a clean clone of commit cdbd63f on 2026-12-25 (`signoff run signoff/uluquad.toml`, empty HOME, ../shared beside it); `signoff run` on a73797b, whose circuit is the same, gave the same figures. That run ended SIGNOFF OPEN for uluquad, with every failing row on the pending list, and SIGNOFF PASS for the drawn chain, exit 0. It took 36.9 minutes of wall time on 8 cores (AMD EPYC): the README's lock run 350 s, the sign-off of uluquad 1861 s and 235 CPU-minutes, that of the chain 186 s beside it. The rows at 85 C and 1.71 V add nine lock runs and nine core runs, and the 25-minute aim is not held (listed in `signoff/pending`). The all-pass chain is simulated extracted from its drawn layout in every whole-circuit and core bench; the other blocks are schematic transistors with estimated wire loads. Rows still open are listed in `signoff/pending`.
 
 | Row | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
