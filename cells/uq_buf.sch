@@ -36,7 +36,7 @@ C {lab_pin.sym} 120 410 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 440 0 0 {name=l17 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 120 470 0 1 {name=l18 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 120 440 0 1 {name=l19 sig_type=std_logic lab=VSSA}
-T {eight times the load OTA tail: phase margin with the section nodes 0.8 to 0.9 V below VDDA} 160 430 0 0 0.25 0.25 {}
+T {eight times the load OTA tail: phase margin with VCM at 0.90 to 1.01 V} 160 430 0 0 0.25 0.25 {}
 T {floor on nb} 0 540 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 640 0 0 {name=MF1 L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 610 0 1 {name=l20 sig_type=std_logic lab=tail}

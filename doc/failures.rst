@@ -12,7 +12,7 @@ Signal path
 - **Floor of Iref/4 per OTA.** With VCTRL at 0 V the chain lag reached 708 degrees at ss, 30 MHz, too close to the second lock point at two turns. The floor was doubled.
 - **Tunable OTA 20% stronger than the load.** The stage gain sat near -0.3 dB. A 5 to 4 ratio (uq_ota_tune) centres it.
 - **Repeated tail units.** The tails were first drawn as up to 36 separate TAIL UNIT instances, which made a whole-circuit lock take ten CPU-minutes. Parallel units are now fingers of one device and series floor stacks one long device, with the same total width and length.
-- **Loads out of headroom hot at 1.71 V.** VCM came from 2 Iref through res_high_po and a diode, and rose with temperature and with low resistors: 1.15 V at ss, 85 C and 1.38 V with low passives, so the section and buffer PMOS loads, whose drains sit at VCM, kept 0.33 to 0.56 V at VDDA 1.71 V. At 85 C and 1.71 V the balance reached 1.95 dB and the rejection 22.2 to 24.2 dB at 30 MHz, and with low passives the loop slipped a cycle. First attempt: two low-Vt diodes (W=128) at 2 Iref, which fall with temperature; VCM rose to 1.10 V at ss, -40 C, where the rejection at 30 MHz fell to 28.5 dB (psr bench on the working tree before 2ab44ab). Second: two resistor units across the diodes, which take more of the current as the diodes' Vgs rises and flatten VCM over temperature; they also slowed the charge of the VCM node, and the timer, not the comparator, set VCMOK at ss (2.21 us). Switching them in at the comparator trip made VCM overshoot at the trip and sit 10.5 mV low at VCMOK at ss. Third, kept: 4 Iref into the diodes and resistors, always in (2ab44ab). With W=256 diodes VCM sat at 0.99 V at ss, -40 C, where the stage gain spread rose to 0.149 dB against 0.15, since the spread falls steeply as VCM rises; W=192 (c16ddba) puts VCM between 0.82 V (ff, high passives, 85 C, 1.71 V) and 1.08 V (ss, low passives, -40 C) in uq_bias alone, and at 1.005 V at ss, -40 C. The lower VCM also took about 1 degree of phase margin from the buffers (59.6 degrees at tt, 30 MHz), because their tail and cascode nodes sit lower with more junction capacitance, and the buffer tail is now eight times the load OTA tail instead of nine (de82915). The weaker buffers lose about 0.035 dB more a stage at ss, -40 C (stage_ac at the same VCM), so the balance there rose from 0.70 / 0.48 dB (clean-clone sign-off of 7a287a7) to 0.81 / 0.60 dB (sign-off run of a73797b) at 12 / 20 MHz, inside the 1.0 dB row and over the 0.5 dB stretch at both. Over mismatch the lower VCM costs about a degree of phase error at tt, 20 MHz (4.79 degrees mean plus 3 sigma in the sign-off run of a73797b, against 3.16 and 3.85 on two draws of the earlier design), which is not traced and stays on the pending list.
+- **Loads out of headroom hot at 1.71 V.** VCM came from 2 Iref through res_high_po and a diode, and rose with temperature and with low resistors: 1.15 V at ss, 85 C and 1.38 V with low passives, so the section and buffer PMOS loads, whose drains sit at VCM, kept 0.33 to 0.56 V at VDDA 1.71 V. At 85 C and 1.71 V the balance reached 1.95 dB and the rejection 22.2 to 24.2 dB at 30 MHz, and with low passives the loop slipped a cycle. First attempt: two low-Vt diodes (W=128) at 2 Iref, which fall with temperature; VCM rose to 1.10 V at ss, -40 C, where the rejection at 30 MHz fell to 28.5 dB (psr bench on the working tree before 2ab44ab). Second: two resistor units across the diodes, which take more of the current as the diodes' Vgs rises and flatten VCM over temperature; they also slowed the charge of the VCM node, and the timer, not the comparator, set VCMOK at ss (2.21 us). Switching them in at the comparator trip made VCM overshoot at the trip and sit 10.5 mV low at VCMOK at ss. Third, kept: 4 Iref into the diodes and resistors, always in (2ab44ab); its first cut drew the two resistor units as one instance with mult=2, which netlisted as one unit and put VCM at 1.057 V at ss, -40 C against 0.988, so the second unit is its own instance, R3. With W=256 diodes VCM sat at 0.99 V at ss, -40 C, where the stage gain spread rose to 0.149 dB against 0.15, since the spread falls steeply as VCM rises; W=192 (c16ddba) puts VCM between 0.82 V (ff, high passives, 85 C, 1.71 V) and 1.08 V (ss, low passives, -40 C) in uq_bias alone, and at 1.005 V at ss, -40 C. The lower VCM also took about 1 degree of phase margin from the buffers (59.6 degrees at tt, 30 MHz; 60.2 with VCM moved up to 1.05 V in a stab run, the cause not isolated), and the buffer tail is now eight times the load OTA tail instead of nine (de82915). The weaker buffers lose about 0.035 dB more a stage at ss, -40 C (stage_ac at the same VCM), so the balance there rose from 0.70 / 0.48 dB (clean-clone sign-off of 7a287a7) to 0.81 / 0.60 dB (sign-off run of a73797b) at 12 / 20 MHz, inside the 1.0 dB row and over the 0.5 dB stretch at both. Over mismatch the lower VCM costs about a degree of phase error at tt, 20 MHz (4.79 degrees mean plus 3 sigma in the sign-off run of a73797b, against 3.16 and 3.85 on two draws of the earlier design), which is not traced and stays on the pending list.
 
 Reference and pump
 ------------------

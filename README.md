@@ -31,7 +31,7 @@ The table is from the runs that the sign-off made in a .ci/run on a clean clone 
 | supply rejection at 85 C, VDDA = VDDD = 1.71 V, 12 / 20 / 30 MHz lock point | psr | 35.8 / 35.9 / 34.6 | 35.7 / 35.6 / 32.6 | 35.9 / 35.9 / 34.9 | 30 dB |
 | buffer phase margin | stab | 60.6 | 62.1 | 61.3 | 60 deg |
 | stage gain spread, 12 to 30 MHz | stage_ac | 0.133 | 0.135 | 0.100 | 0.15 dB |
-| chain lag at the preset point, 12 / 30 MHz | preset | 239 / 458 | 294 / 512 | 191 / 400 | 190 to 530 deg |
+| chain lag at the preset point, 12 / 30 MHz | preset | 239 / 458 | 294 / 512 | 191.5 / 400 | 190 to 530 deg |
 | lock time from PD_N, 12 / 20 / 30 MHz | lock | 3.96 / 2.68 / 2.66 | 4.38 / 3.48 / 3.22 | 3.37 / 2.53 / 2.25 | none |
 | lock time from PD_N at 85 C, 1.71 V, 12 / 20 / 30 MHz | lock | 4.21 / 3.08 / 3.19 | 4.71 / 3.83 / 3.69 | 3.79 / 2.98 / 2.72 | none |
 | PD to VCMOK, uq_bias alone | vcmok | 1.08 (30 samples 1.05 to 1.11) | 1.72 (30 samples 1.55 to 1.96) | 0.84 | 2.1 us |
@@ -53,7 +53,7 @@ The drawn chain (`make layout`, picture by `make picture`) is 552 by 559 um: the
 
 ## Wake-up and READY
 
-After PD_N rises the sequencer is held in reset until the supply monitor sees both supplies above about 1.65 V, the VCM-ok hold has ended (0.8 to 2.0 us after PD at the three corners and over mismatch, bounded by a timer) and REF has edges. It then presets VCTRL for 12 REF cycles, releases the loop and raises READY after 8 cycles inside the lock window. The window scales with the period, 3.2 to 4.7 degrees from 12 to 30 MHz. A release outside the capture range runs VCTRL to a rail, and after 8 cycles there the sequencer presets again one trim step toward the lock point, for 32 cycles. This is known to fail above the capture edge at ss, 30 MHz: a part held to a release at 581 degrees crept toward a lock near 720 degrees and raised READY with tap 4 15 degrees off (retry record, listed in `signoff/pending`). Over 10 samples at 50 to 200 mVpp the lag at release there reached 547 degrees, and every sample locked correctly, but at 3 sigma it reaches 595. A supply falling below about 1.60 V clears the hold and drops READY. In the dip record (`make supply-records`, tt, 20 MHz, VDDA at 1.2 V for 2 us after lock) READY fell 74 ns into the dip and rose once, 2.36 us after VDDA was back. In a 100 us ramp of both supplies with PD_N high, READY rises once, with VDDD at 1.70 V.
+After PD_N rises the sequencer is held in reset until the supply monitor sees both supplies above about 1.65 V, the VCM-ok hold has ended (0.84 to 1.96 us after PD at the three corners and over 30 samples at tt and ss in the vcmok runs of the CI of cdbd63f, bounded by a timer) and REF has edges. It then presets VCTRL for 12 REF cycles, releases the loop and raises READY after 8 cycles inside the lock window. The window scales with the period, 3.2 to 4.7 degrees from 12 to 30 MHz. A release outside the capture range runs VCTRL to a rail, and after 8 cycles there the sequencer presets again one trim step toward the lock point, for 32 cycles. This is known to fail above the capture edge at ss, 30 MHz: a part held to a release at 581 degrees crept toward a lock near 720 degrees and raised READY with tap 4 15 degrees off (retry record, listed in `signoff/pending`). Over 10 samples at 50 to 200 mVpp the lag at release there reached 547 degrees, and every sample locked correctly, but at 3 sigma it reaches 595. A supply falling below about 1.60 V clears the hold and drops READY. In the dip record (`make supply-records`, tt, 20 MHz, VDDA at 1.2 V for 2 us after lock) READY fell 74 ns into the dip and rose once, 2.36 us after VDDA was back. In a 100 us ramp of both supplies with PD_N high, READY rises once, with VDDD at 1.70 V. The retry, wake-up, dip, ramp and IF-gap records of this section and the next were made on earlier commits, before the VCM branch of c16ddba, and were not re-run on it.
 
 A short loss of the IF is not a fault. With a 120 ns gap after lock, READY fell 103 to 167 ns after the gap and rose again 0.73 to 1.42 us later at the same lock point, at tt, 20 MHz, ss, 30 MHz and ff, 12 MHz (runs on 7346db8; at ss, 30 MHz on 3591aee it fell 103 ns after the gap and rose 0.90 us later, design review, section "Review of the drawn chain"). During that recovery the taps can be tens of degrees off, and READY stays high for 2 to 3 cycles after the gap. A loss of REF edges for about 200 ns holds the sequencer in reset, and READY is low until the loop has locked again.
 
